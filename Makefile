@@ -1,0 +1,49 @@
+# dalstimbalance: build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+GMID_DEVICES := nfet_01v8 pfet_01v8 nfet_g5v0d10v5 pfet_g5v0d10v5
+GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach c,tt ss ff,$(BUILD)/gmid/$(d)_$(c).csv))
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+
+.PHONY: all deps gmid rtl test channel signoff check clean
+
+all: deps gmid rtl
+
+# Python packages the project imports
+deps: $(BUILD)/deps.stamp
+$(BUILD)/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(BUILD) && touch $@
+
+gmid: $(GMID_TABLES)
+$(BUILD)/gmid/%_tt.csv $(BUILD)/gmid/%_ss.csv $(BUILD)/gmid/%_ff.csv: gmid/sweep.py | deps
+	$(PYTHON) gmid/sweep.py --devices $* --out $(BUILD)/gmid
+
+rtl: $(BUILD)/rtl/stim_ctrl
+$(BUILD)/rtl/stim_ctrl: rtl/stim_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Channel at one corner, with its figures and a plot of one interval
+channel: all
+	$(SIGNOFF) sim signoff/channel.toml channel_750 --corner $(CORNER)
+	$(PYTHON) benches/plot_channel.py $(BUILD)/signoff/channel.sim.channel_750/spec/channel_750/$(CORNER) doc/channel_750_$(CORNER).png
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
+	done
+
+check: test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

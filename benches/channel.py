@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Channel bench: power-up, a binary search of the trim on the comparator, one interval."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, netlist  # noqa: E402
+
+TICK = 5e-6
+VRET = 2.7
+VSTIM_RAMP = (0.0, 5e-6)
+VDD_RAMP = (5e-6, 15e-6)
+RESET_RELEASE = 15e-6
+# Clock rises at 2.5 us + n ticks. From the reset release the sequencer needs two
+# edges to leave reset, one more to start, and six ticks of settling, so with the
+# release at 15 us calibration tick 0 falls on 52.5 us.
+CAL_START = 52.5e-6
+STROBE_TICKS = [7, 9, 11, 13, 15]
+CAL_TICKS = 16
+SHORTING_TICK = 49
+END_TICK = 61
+STANDBY_TICKS = (52, 60)
+READ_DELAY = 1e-6
+LEAF_FILES = "cells/{}.sp"
+
+
+def deck_text(root, code, vdd, nodes, pairs):
+    bits = [(code >> k) & 1 for k in range(4)]
+    interval = CAL_START + CAL_TICKS * TICK
+    stop = interval + END_TICK * TICK
+    strobes = [CAL_START + tick * TICK for tick in STROBE_TICKS]
+    lines = [
+        f"* channel bench, code {code}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {root}/cells/channel_core.sp",
+        f".include {root}/cells/channel.sp",
+        f'.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/stim_ctrl"]',
+        "",
+        "* supplies: VSTIM first, then VDD, reset released at the end of the VDD ramp",
+        f"Vstim vstim 0 pwl(0 0 {VSTIM_RAMP[1]} {{vstim}})",
+        f"Vvdd vdd 0 pwl(0 0 {VDD_RAMP[0]} 0 {VDD_RAMP[1]} {{vdd}})",
+        "Vref_src vref_src 0 1.0",
+        "Rref vref_src vref 1k",
+        f"Vret vret 0 {VRET}",
+        "",
+        "* electrode: 1 kOhm and 100 nF to the return, with an ammeter",
+        "Velec elec elec_m 0",
+        "Relec elec_m elec_c 1k",
+        "Celec elec_c vret 100n",
+        f".ic v(elec)={VRET} v(elec_m)={VRET} v(elec_c)={VRET}",
+        "",
+        "* logic inputs through 100 Ohm with 2 ns edges",
+        f"Vclk clk_s 0 pulse(0 {{vdd}} 2.5u 2n 2n {TICK / 2 - 2e-9} {TICK})",
+        "Rclk clk_s clk 100",
+        f"Vrst rst_s 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {{vdd}})",
+        "Rrst rst_s rst 100",
+        "Ven en_s 0 {vdd}",
+        "Ren en_s en 100",
+    ]
+    for k, bit in enumerate(bits):
+        lines += [f"Vcode{k} code{k}_s 0 {vdd * bit}", f"Rcode{k} code{k}_s code{k} 100"]
+    for k in range(5):
+        lines += [f"Vtrim{k} trim{k}_s 0 0", f"Rtrim{k} trim{k}_s trim{k} 1k", f"Ctrim{k} trim{k} 0 1p"]
+    lines += [
+        "",
+        "Xchan vdd 0 vstim vref vret elec clk rst en code0 code1 code2 code3",
+        "+ trim0 trim1 trim2 trim3 trim4 cal_done cal_fault channel",
+        "Ccal_done cal_done 0 100f",
+        "Ccal_fault cal_fault 0 100f",
+        "",
+        ".save time i(velec) i(vvdd) v(vdd) v(elec) v(xchan.xcore.x) v(xchan.strobe) v(xchan.cmp_b) v(cal_done) v(cal_fault)",
+    ]
+    for start in range(0, len(nodes), 20):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 20]))
+    lines += [
+        f".tran 20n {stop:.6g} 0 200n",
+        ".control",
+        "set num_threads=1",
+    ]
+    for strobe in strobes:
+        lines.append(f"stop when time = {strobe + READ_DELAY:.6g}")
+    lines.append("run")
+    # offset binary: the trial sets one bit, the decision keeps it or clears it
+    pins = {4: ("vtrim4", 0.0, vdd), 3: ("vtrim3", vdd, 0.0), 2: ("vtrim2", vdd, 0.0),
+            1: ("vtrim1", vdd, 0.0), 0: ("vtrim0", vdd, 0.0)}
+    for k, bit in enumerate(range(4, -1, -1)):
+        source, keep, clear = pins[bit]
+        lines += [
+            "let cmp_now = v(xchan.cmp_b)",
+            "let cmp_last = cmp_now[length(cmp_now) - 1]",
+            f'echo "decision{k} = $&cmp_last"',
+            f"if cmp_last < {vdd / 2}",
+            f"  alter {source} dc = {clear}",
+            "end",
+        ]
+        if bit > 0:
+            next_source, next_keep, _ = pins[bit - 1]
+            lines.append(f"alter {next_source} dc = {next_keep}")
+        lines.append("resume")
+    lines += [
+        "wrdata wave.txt i(velec) i(vvdd) v(vdd) v(elec) v(xchan.xcore.x) v(xchan.strobe) v(cal_done) v(cal_fault)",
+    ]
+    for index, (a, b, _) in enumerate(pairs):
+        va = "0" if a == "0" else f"v({a})"
+        vb = "0" if b == "0" else f"v({b})"
+        lines.append(f"let stress = vecmax(abs({va} - {vb}))")
+        lines.append(f'echo "stress{index} = $&stress"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def thin_pairs(root, leaf_cells):
+    files = [Path(os.environ["SIGNOFF_NETLIST"]), root / "cells/channel_core.sp", root / "cells/channel.sp"]
+    subckts = netlist.read_subckts(files)
+    top_nets = ["vdd", "0", "vstim", "vref", "vret", "elec", "clk", "rst", "en", "code0", "code1",
+                "code2", "code3", "trim0", "trim1", "trim2", "trim3", "trim4", "cal_done", "cal_fault"]
+    devices = netlist.thin_devices(subckts, "channel", top_nets, "xchan")
+    if not devices:
+        raise netlist.NetlistError("no thin-oxide device found")
+    pairs = netlist.terminal_pairs(devices)
+    nodes = sorted({node for a, b, _ in pairs for node in (a, b) if node != "0"})
+    return nodes, pairs
+
+
+def read_columns(path, count):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * count:
+        raise measure.MeasureError(f"{path}: expected {2 * count} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, required=True)
+    args = parser.parse_args()
+    root = Path.cwd()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    nodes, pairs = thin_pairs(root, None)
+    (work / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    deck = work / "channel.sp"
+    deck.write_text(deck_text(root, args.code, vdd, nodes, pairs))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
+    (work / "channel.log").write_text(run.stdout + run.stderr)
+    # The Icarus shim cannot step back when ngspice rejects a time step just after a
+    # logic event; it then waits for ngspice to catch up and says "time reversal". The
+    # strobe and phase timing below are checked, so those lines are counted, not failed.
+    text = run.stdout + run.stderr
+    reversals = len(re.findall(r"time reversal .* in Icarus Shim VPI", text))
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b|aborted|fatal", line, re.IGNORECASE)
+              and "in Icarus Shim VPI" not in line]
+    if run.returncode != 0 or errors or not (work / "wave.txt").exists():
+        sys.exit("ngspice failed: " + "; ".join(errors[:5]) + f" (see {work / 'channel.log'})")
+
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
+    decisions = [float(printed[f"decision{k}"]) > vdd / 2 for k in range(5)]
+    offset_code = 0
+    for k, keep in enumerate(decisions):
+        if keep:
+            offset_code |= 1 << (4 - k)
+    stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))}
+
+    t, (i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault) = read_columns(work / "wave.txt", 8)
+
+    interval = CAL_START + CAL_TICKS * TICK
+    if t[-1] < interval + (END_TICK - 0.01) * TICK:
+        sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
+
+    # the search stopped where the sequencer strobed
+    strobe_edges = measure.crossings(t, v_strobe, vdd / 2, +1)
+    planned = np.array([CAL_START + tick * TICK for tick in STROBE_TICKS])
+    if len(strobe_edges) < 5 or np.max(np.abs(strobe_edges[:5] - planned)) > 0.5e-6:
+        sys.exit(f"strobes at {strobe_edges} us, planned {planned}")
+    done_edges = measure.crossings(t, v_done, vdd / 2, +1)
+    if len(done_edges) != 1:
+        sys.exit("CAL_DONE did not rise once")
+
+    pulse = t >= interval
+    balance = measure.charge_balance(t[pulse], i_elec[pulse])
+    standby = measure.mean_power(t, v_vdd, -i_vdd, interval + STANDBY_TICKS[0] * TICK,
+                                 interval + STANDBY_TICKS[1] * TICK)
+    stress_where, stress = measure.worst(stresses, "max")
+
+    print(f"mismatch_pct = {balance['mismatch_pct']:.5f}")
+    print(f"i_anod_ua = {balance['i_anod'] * 1e6:.3f}")
+    print(f"i_cath_ua = {balance['i_cath'] * 1e6:.3f}")
+    print(f"width_cath_us = {balance['width_cath'] * 1e6:.5f}")
+    print(f"width_anod_us = {balance['width_anod'] * 1e6:.5f}")
+    print(f"width_diff_ns = {(balance['width_cath'] - balance['width_anod']) * 1e9:.2f}")
+    print(f"standby_uw = {standby * 1e6:.3f}")
+    print(f"thin_max_v = {stress:.4f}")
+    print(f"trim_found = {offset_code - 16}")
+    print(f"cal_fault = {int(v_fault[-1] > vdd / 2)}")
+    print(f"thin device with the largest voltage: {stress_where}", file=sys.stderr)
+    print(f"logic steps waited for ngspice (time reversal notes): {reversals}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+* vstim_ok trip points against a slow VSTIM ramp at three core supplies
+.include $ROOT/cells/vstim_ok.sp
+
+* VSTIM 0 to 5.5 V and back in 2 ms
+VS vstim 0 PWL(0 0 0.1m 0 1.1m 5.5 1.2m 5.5 2.2m 0 2.3m 0)
+VR vr 0 1.0
+RR vr vref 1k
+
+* core at 1.62, 1.8 and 1.98 V, and a dead core
+VD1 vdd1 0 1.62
+VD2 vdd2 0 1.8
+VD3 vdd3 0 1.98
+VD0 vdd0 0 0
+X1 ok1 vref vstim vdd1 0 vstim_ok
+X2 ok2 vref vstim vdd2 0 vstim_ok
+X3 ok3 vref vstim vdd3 0 vstim_ok
+X0 ok0 vref vstim vdd0 0 vstim_ok
+C1 ok1 0 10f
+C2 ok2 0 10f
+C3 ok3 0 10f
+
+.control
+set num_threads=1
+save v(vstim) v(ok1) v(ok2) v(ok3) v(x0.div) i(VD3) i(VD1) i(VS)
+tran 0.5u 2.3m
+
+* VSTIM where OK crosses half its supply, rising and falling
+meas tran tu1 when v(ok1)=0.81 rise=1
+meas tran td1 when v(ok1)=0.81 fall=1
+meas tran tu2 when v(ok2)=0.9 rise=1
+meas tran td2 when v(ok2)=0.9 fall=1
+meas tran tu3 when v(ok3)=0.99 rise=1
+meas tran td3 when v(ok3)=0.99 fall=1
+meas tran trip_up_162_v find v(vstim) at=tu1
+meas tran trip_down_162_v find v(vstim) at=td1
+meas tran trip_up_180_v find v(vstim) at=tu2
+meas tran trip_down_180_v find v(vstim) at=td2
+meas tran trip_up_198_v find v(vstim) at=tu3
+meas tran trip_down_198_v find v(vstim) at=td3
+let trip_up_v = (trip_up_162_v + trip_up_198_v + abs(trip_up_162_v - trip_up_198_v))/2
+let trip_up_v = (trip_up_v + trip_up_180_v + abs(trip_up_v - trip_up_180_v))/2
+let trip_down_v = (trip_down_162_v + trip_down_198_v - abs(trip_down_162_v - trip_down_198_v))/2
+let trip_down_v = (trip_down_v + trip_down_180_v - abs(trip_down_v - trip_down_180_v))/2
+
+* OK with VSTIM absent, largest of the three cores
+meas tran okv1 max v(ok1) from=0 to=0.1m
+meas tran okv3 max v(ok3) from=0 to=0.1m
+let ok_no_vstim_v = (okv1 + okv3 + abs(okv1 - okv3))/2
+
+* core current at 1.98 V, VSTIM absent and VSTIM at 5.5 V
+meas tran ia avg i(VD3) from=20u to=90u
+meas tran ib avg i(VD3) from=1.12m to=1.18m
+let idd_off_ua = -ia*1e6
+let idd_on_ua = -ib*1e6
+* VSTIM current of one detector at 5.5 V (four share the source)
+meas tran is avg i(VS) from=1.12m to=1.18m
+let ivstim_ua = -is*1e6/4
+* comparator input with the core dead, VSTIM at 5.5 V
+meas tran dead_core_div_v max v(x0.div)
+print trip_up_v trip_down_v ok_no_vstim_v idd_off_ua idd_on_ua ivstim_ua dead_core_div_v
+.endc
+.end

@@ -1,0 +1,251 @@
+`timescale 1ns / 1ps
+
+// Sequencer of the stimulator channel. It runs every interval (sampling, cathodic,
+// gap, anodic, shorting) and every calibration (sampling, then five comparator
+// trials) on the 200 kHz tick, and calibrates again after reset, on a new code and
+// after a loss of VSTIM. CODE and EN are taken only between intervals, so a started
+// pulse always finishes; the trim comes from pins for now.
+module stim_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic code0,
+    input  logic code1,
+    input  logic code2,
+    input  logic code3,
+    input  logic cmp,
+    input  logic vstim_ok,
+    input  logic trim0,
+    input  logic trim1,
+    input  logic trim2,
+    input  logic trim3,
+    input  logic trim4,
+    output logic on,
+    output logic sx,
+    output logic sd,
+    output logic sk,
+    output logic sa,
+    output logic sr,
+    output logic ss,
+    output logic coarse,
+    output logic fine,
+    output logic frst,
+    output logic trim_on,
+    output logic half,
+    output logic strobe,
+    output logic dcode0,
+    output logic dcode1,
+    output logic dcode2,
+    output logic dcode3,
+    output logic cal_done,
+    output logic cal_fault
+);
+
+  localparam int SETTLE_TICKS = 6;  // bias settling after reset release
+  localparam int RAMP_TICKS = 20;  // longest VSTIM ramp from the vstim_ok trip to 4.5 V
+  localparam int CAL_TICKS = 16;
+  localparam int INTERVAL_TICKS = 200;
+
+  typedef enum logic [1:0] {
+    WAIT,
+    IDLE,
+    CAL,
+    PULSE
+  } state_t;
+
+  typedef struct packed {
+    logic on;
+    logic sx;
+    logic sd;
+    logic sk;
+    logic sa;
+    logic sr;
+    logic ss;
+    logic coarse;
+    logic trim_on;
+    logic half;
+    logic trial;
+  } drive_t;
+
+  // SD, SR and SS closed: Y, X and ELEC parked at VRET
+  localparam drive_t PARKED = 11'b00100110000;
+
+  // Reset release and input synchronisers
+  logic rst_meta, rst_sync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {rst_sync, rst_meta} <= 2'b00;
+    else {rst_sync, rst_meta} <= {rst_meta, 1'b1};
+
+  logic [3:0] code_meta, code_sync;
+  logic en_meta, en_sync, ok_meta, ok_sync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code_meta <= '0;
+      code_sync <= '0;
+      {en_sync, en_meta} <= 2'b00;
+      {ok_sync, ok_meta} <= 2'b00;
+    end else begin
+      code_meta <= {code3, code2, code1, code0};
+      code_sync <= code_meta;
+      {en_sync, en_meta} <= {en_meta, en};
+      {ok_sync, ok_meta} <= {ok_meta, vstim_ok};
+    end
+
+  // Sequencer
+  state_t state, state_next;
+  logic [7:0] tick, tick_next;
+  logic [7:0] wait_ticks, wait_next;
+  logic [3:0] code_held, code_next;
+  logic calibrated, calibrated_next;
+  logic vstim_seen, vstim_seen_next;
+  logic fault, fault_next;
+  logic [4:0] trim_pins;
+
+  assign trim_pins = {trim4, trim3, trim2, trim1, trim0};
+
+  always_comb begin
+    state_next = state;
+    tick_next = tick + 8'd1;
+    wait_next = wait_ticks;
+    code_next = code_held;
+    calibrated_next = calibrated;
+    vstim_seen_next = vstim_seen;
+    fault_next = fault;
+
+    if (!ok_sync) begin
+      // VSTIM lost: park everything, and once it is back give it the longest ramp time
+      // before calibrating. Before the first rise after reset only the settling wait
+      // applies, because vstim_ok itself settles with the core supply; RST_N must stay
+      // low until VSTIM is up.
+      state_next = WAIT;
+      tick_next = '0;
+      calibrated_next = 1'b0;
+      if (vstim_seen) wait_next = 8'(RAMP_TICKS);
+    end else begin
+      vstim_seen_next = 1'b1;
+      case (state)
+        WAIT:
+          if (tick_next >= wait_ticks) state_next = IDLE;
+
+        CAL:
+          if (code_sync != code_held) begin
+            // new code during the search: start again at that code
+            code_next = code_sync;
+            tick_next = '0;
+            if (code_sync == '0) state_next = IDLE;
+          end else if (tick == 8'(CAL_TICKS - 1)) begin
+            calibrated_next = 1'b1;
+            fault_next = trim_pins == 5'b10000 || trim_pins == 5'b01111;
+            state_next = IDLE;
+          end
+
+        PULSE:
+          if (tick == 8'(INTERVAL_TICKS - 1)) state_next = IDLE;
+
+        default: ;
+      endcase
+
+      // Between intervals: the only place where CODE and EN are taken
+      if (state_next == IDLE) begin
+        tick_next = '0;
+        if (code_sync == '0) begin
+          code_next = '0;
+          calibrated_next = 1'b0;
+          fault_next = 1'b0;
+        end else if (!calibrated_next || code_sync != code_next) begin
+          state_next = CAL;
+          code_next = code_sync;
+          calibrated_next = 1'b0;
+          fault_next = 1'b0;
+        end else if (en_sync && !fault_next) begin
+          state_next = PULSE;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync) begin
+      state <= WAIT;
+      tick <= '0;
+      wait_ticks <= 8'(SETTLE_TICKS);
+      code_held <= '0;
+      calibrated <= 1'b0;
+      vstim_seen <= 1'b0;
+      fault <= 1'b0;
+    end else begin
+      state <= state_next;
+      tick <= tick_next;
+      wait_ticks <= wait_next;
+      code_held <= code_next;
+      calibrated <= calibrated_next;
+      vstim_seen <= vstim_seen_next;
+      fault <= fault_next;
+    end
+
+  // Switch pattern of a tick
+  function automatic drive_t pattern(state_t s, logic [7:0] t);
+    drive_t d = PARKED;
+    case (s)
+      PULSE: begin
+        d.on = t <= 8'd48;
+        d.sx = t <= 8'd4;
+        d.sk = t >= 8'd5 && t <= 8'd24;
+        d.sa = t >= 8'd29 && t <= 8'd48;
+        d.sd = (t >= 8'd5 && t <= 8'd28) || t >= 8'd49;
+        d.sr = t >= 8'd49;
+        d.ss = t >= 8'd49;
+        d.coarse = t <= 8'd2;
+        d.trim_on = t >= 8'd5 && t <= 8'd48;
+      end
+      CAL: begin
+        d.on = 1'b1;
+        d.sx = 1'b1;
+        d.sd = 1'b0;
+        d.sr = t == 8'd5;
+        d.coarse = t <= 8'd2;
+        d.trim_on = t >= 8'd5;
+        d.half = t >= 8'd5;
+        d.trial = t >= 8'd7 && t[0];
+      end
+      default: ;
+    endcase
+    return d;
+  endfunction
+
+  // Registered so that no decode glitch reaches a switch
+  drive_t drive;
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync) drive <= PARKED;
+    else drive <= pattern(state_next, tick_next);
+
+  // Half-tick edges: the fine hold at 4.5, and in each trial the strobe from 7 to 7.5
+  // and the X reset from 7.5 to 8, so that the strobe and the reset never share an edge
+  logic fine_late, trial_late;
+  always_ff @(negedge clk or negedge rst_sync)
+    if (!rst_sync) begin
+      fine_late  <= 1'b0;
+      trial_late <= 1'b0;
+    end else begin
+      fine_late  <= (state == CAL || state == PULSE) && tick <= 8'd3;
+      trial_late <= drive.trial;
+    end
+
+  assign on = drive.on;
+  assign sx = drive.sx;
+  assign sd = drive.sd;
+  assign sk = drive.sk;
+  assign sa = drive.sa;
+  assign sr = drive.sr | (drive.trial & trial_late);
+  assign ss = drive.ss;
+  assign coarse = drive.coarse;
+  assign frst = drive.coarse;
+  assign fine = fine_late;
+  assign trim_on = drive.trim_on;
+  assign half = drive.half;
+  assign strobe = drive.trial & ~trial_late;
+  assign {dcode3, dcode2, dcode1, dcode0} = code_held;
+  assign cal_done = calibrated;
+  assign cal_fault = fault;
+
+endmodule

@@ -1,0 +1,158 @@
+# dalstimbalance
+
+dalstimbalance is a charge-balanced biphasic stimulator channel for an implantable
+deep-brain or spinal-cord stimulation chip, on SKY130. It drives one electrode with a
+cathodic-first pulse of 50 to 750 uA (CODE 1 to 15, 50 uA a step) from a 4.5 to 5.5 V
+stimulation rail, with its control and memory on a 1.62 to 1.98 V core. The anodic
+source is a cascoded PMOS mirror of a 4-bit DAC. The cathodic sink does not match it by
+sizing: just before every cathodic phase a dual-loop current memory cell samples the
+source current and then plays it back into the electrode. A 5-bit signed trim, found by
+a successive-approximation search on a comparator at start-up and after every change of
+amplitude, removes what the memory leaves, and shorting to the return clears the rest
+before the next interval. The main figure is the charge mismatch after calibration: at
+most 0.5% at 750 uA.
+
+Every block is hand-written SPICE in `cells/`, sized from gm/ID tables that
+`gmid/sweep.py` builds from ngspice sweeps. The sequencer is synthesisable
+SystemVerilog in `rtl/`, and runs beside the transistors in ngspice through d_cosim
+(Icarus) behind kit standard cells.
+
+## Block diagram
+
+```
+   VREF                                            VSTIM
+    |                                                |
+   bias --> dac (4 b) ---- IDAC -----------------> source (pfet_g5v0d10v5, 1:10)
+    |        '-- ITREF --> trim                      | Y
+    |                       | into D                 +-- SA ------------------+
+    |                       v                        +-- SD -- VRET           |
+    '--------------------> memcell                   '-- SX --+               |
+             coarse M_c on C_c, fine pair and OTA,            |               |
+             C_f1 and C_f2, leakage buffers,                  |               |
+             regulated g5v0d10v5 cascode --------------- X ---+               |
+                                                              +-- SK ---------+-- ELEC -- 1 k -- 100 n -- VRET
+                                                              +-- SR -- VRET    ELEC -- SS -- VRET
+                                                              '-- comparator (X against VRET) --> stim_ctrl
+
+   stim_ctrl (sequencer): CLK, RST_N, EN, CODE in; CAL_DONE, CAL_FAULT out; every switch through lshift
+   rail25: clamped 2.5 V rail for the isolation gates; vstim_ok: tells the sequencer VSTIM is up
+```
+
+## Results
+
+The table is written by `doc/results_table.py` from the report of
+`signoff run signoff/channel.toml` (CI, every block as transistors with estimated wire
+loads, schematic view). Each row gives the worst figure over its corners. Rows marked
+"own" are the project's rows for the design-review cases and the block budgets; the
+others are the locked rows of the specification.
+
+RESULTS_TABLE
+
+Only what `signoff` signs off counts: see the next section. The channel itself at
+typical (`make channel`) gives the waveform below.
+
+![ELEC current and node X, channel_750 at tt, schematic](doc/channel_750_tt.png)
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the design
+machines (`signoff help`). It runs the benches at the corners, holds every figure to
+its limit and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its
+reason; CI prints that list. The locked limits are an exact copy in
+`signoff/channel.limits.toml`, which `signoff/channel.toml` includes.
+
+## Commands
+
+Run the channel at typical and print its figures (power-up, the trim search on the
+comparator, one interval), then plot one interval into `doc/channel_750_tt.png`:
+
+    make channel
+
+Run the tests, which is what CI runs: build everything from source, the project's own
+tests, then `signoff run` on every configuration in `signoff/`, then print the pending
+list:
+
+    make check
+
+Both commands install the Python packages they need (`requirements.txt`). The machine
+must have ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`
+and `signoff`.
+
+## Using the channel
+
+| Port | Dir | Range | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | core, logic, memory, comparator latch |
+| VSTIM | supply | 4.5 to 5.5 V | source, output switches, level shifters, comparator preamplifier |
+| VREF | in | 1.000 V | reference, seen through 1 kOhm on the bench |
+| VRET | inout | 2.7 V | return electrode |
+| ELEC | inout | 0.9 to 3.6 V | working electrode |
+| CLK | in | 200 kHz | one tick is 5 us, an interval 200 ticks |
+| RST_N | in | VDD logic | asynchronous reset, active low; must stay low until VSTIM has reached 4.5 V |
+| EN | in | VDD logic | stimulation enable, taken between intervals |
+| CODE[3:0] | in | 0 to 15 | amplitude, 50 uA a step, taken between intervals; 0 holds the channel idle |
+| TRIM[4:0] | in | two's complement | trim pins, until the on-chip search drives them |
+| CAL_DONE | out | VDD logic | high once calibration has finished |
+| CAL_FAULT | out | VDD logic | high when the search ended on -16 or +15; no pulse runs while it is high |
+
+A started interval always finishes, shorting included, whatever CODE and EN do; a new
+code is calibrated before the next interval, and a code change during calibration
+restarts it. After reset the sequencer waits 6 ticks, then calibrates (16 ticks). When
+VSTIM drops below the vstim_ok trip point (4.2 V) everything is parked at once; once it
+is back the sequencer waits 20 ticks, so VSTIM must rise from the trip point to 4.5 V
+within 100 us, and then calibrates again.
+
+## How it works
+
+The timing of one interval, in ticks from its start:
+
+| Tick | What happens |
+|---|---|
+| 0 | DAC, source and memory on; SX joins Y to X; the coarse memory M_c is diode-connected through the cascode; C_f1 and C_f2 are held at the fine OTA's common mode (FRST) |
+| 3 | coarse hold; FRST released, the fine loop corrects the residual at X |
+| 4.5 | fine hold |
+| 5 | trim on; SK closes, then SX opens and SD closes a few ns later (cathodic phase) |
+| 25 | SK opens (gap) |
+| 29 | SA closes, then SD opens a few ns later (anodic phase) |
+| 49 | SA opens; SS shorts ELEC to VRET, SD parks Y and SR parks X at VRET; all but the bias and the logic off |
+
+Calibration repeats ticks 0 to 4.5, then runs five trials of two ticks: the trial code
+with an extra half step sourced into D, X reset to VRET for half a tick, one tick of
+integration of source minus sink on X, and a strobe of the comparator at the end of it.
+The trim is offset binary: a fixed 16-step PMOS pedestal into D and TRIM + 16 NMOS
+steps out of it, one step being 1/400 of the programmed current.
+
+Departures from the plan, each with its reason:
+
+- The fine storage switches are pairs of nfet_g5v0d10v5 gated from the 2.5 V rail,
+  still with a unity-gain buffer on each middle node. The fine OTA outputs and the fine
+  pair gates sit at 0.9 to 1.3 V, which an nfet_01v8 gated from a 1.62 V core passes
+  only with 70 MOhm at ss and 0 C. The coarse switch stays a pair of nfet_01v8.
+- The memory cascode sits in an isolated p-well with its body on D, so its gate needs no
+  stage on VSTIM; the memcell pins ONH, ONHB, FINE, V25 and VSTIM are unused.
+- The bias OTA takes its own bias from VREF through a long NMOS, so the bias loop has no
+  zero-current state and needs no separate start-up circuit; the startup bench shows it
+  settling at every corner.
+- The sequencer uses both clock edges: FINE falls at 4.5, each strobe runs from 7 to
+  7.5 of its trial and the X reset from 7.5 to 8, so that a strobe and a reset never
+  share an edge. CAL_DONE rises at tick 16.
+- vstim_ok compares a res_high_po divider of VSTIM with VREF instead of a plain inverter,
+  so its trip point no longer follows VDD (second review of the plan, case 3).
+- The clamped 2.5 V rail is a block of its own, rail25.
+
+The design review of the plan and its cases, with the run that covers each, is in
+`doc/design_review.rst`; every design failure met on the way has a short note in
+`doc/failures/`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one subcircuit a block; channel_core.sp and channel.sp above them |
+| rtl/stim_ctrl.sv | the sequencer |
+| benches/ | ngspice decks, the channel bench (channel.py) and the measurements (measure.py) |
+| gmid/ | gm/ID sweeps and look-up |
+| signoff/ | channel.toml, the locked channel.limits.toml and the pending list |
+| tests/ | the project's own tests; cases/ holds inputs written here |
+| doc/ | design review, failure notes, plots |
