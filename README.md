@@ -89,7 +89,7 @@ and `signoff`.
 | VRET | inout | 2.7 V | return electrode |
 | ELEC | inout | 0.9 to 3.6 V | working electrode |
 | CLK | in | 200 kHz | one tick is 5 us, an interval 200 ticks |
-| RST_N | in | VDD logic | asynchronous reset, active low; must stay low until VSTIM has reached 4.5 V |
+| RST_N | in | VDD logic | asynchronous reset, active low; must stay low until VSTIM has reached 4.5 V and VREF is up |
 | EN | in | VDD logic | stimulation enable, taken between intervals |
 | CODE[3:0] | in | 0 to 15 | amplitude, 50 uA a step, taken between intervals; 0 holds the channel idle |
 | TRIM[4:0] | in | two's complement | trim pins, until the on-chip search drives them |
