@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 GMID_DEVICES := nfet_01v8 pfet_01v8 nfet_g5v0d10v5 pfet_g5v0d10v5
 GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach c,tt ss ff,$(BUILD)/gmid/$(d)_$(c).csv))
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all deps gmid rtl test channel signoff check clean
