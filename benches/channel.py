@@ -41,7 +41,8 @@ def deck_text(root, code, vdd, nodes, pairs):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {root}/cells/channel_core.sp",
         f".include {root}/cells/channel.sp",
-        f'.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/stim_ctrl"]',
+        # ngspice lowercases the path in sim_args, so the logic is linked into the run folder
+        '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"]',
         "",
         "* supplies: VSTIM first, then VDD, reset released at the end of the VDD ramp",
         f"Vstim vstim 0 pwl(0 0 {VSTIM_RAMP[1]} {{vstim}})",
@@ -147,6 +148,12 @@ def main():
     nodes, pairs = thin_pairs(root, None)
     (work / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    logic = root / "build/rtl/stim_ctrl"
+    if not logic.exists():
+        sys.exit(f"{logic} is missing: run make rtl")
+    link = work / "stim_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(logic)
     deck = work / "channel.sp"
     deck.write_text(deck_text(root, args.code, vdd, nodes, pairs))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)

@@ -1,4 +1,4 @@
-* vstim_ok trip points against a slow VSTIM ramp at three core supplies
+* vstim_ok trip points against a slow VSTIM ramp at the corner's core supply and both ends of its range
 .include $ROOT/cells/vstim_ok.sp
 
 * VSTIM 0 to 5.5 V and back in 2 ms
@@ -6,9 +6,9 @@ VS vstim 0 PWL(0 0 0.1m 0 1.1m 5.5 1.2m 5.5 2.2m 0 2.3m 0)
 VR vr 0 1.0
 RR vr vref 1k
 
-* core at 1.62, 1.8 and 1.98 V, and a dead core
+* core at 1.62 V, at the corner's supply and at 1.98 V, and a dead core
 VD1 vdd1 0 1.62
-VD2 vdd2 0 1.8
+VD2 vdd2 0 {vdd}
 VD3 vdd3 0 1.98
 VD0 vdd0 0 0
 X1 ok1 vref vstim vdd1 0 vstim_ok
@@ -27,20 +27,28 @@ tran 0.5u 2.3m
 * VSTIM where OK crosses half its supply, rising and falling
 meas tran tu1 when v(ok1)=0.81 rise=1
 meas tran td1 when v(ok1)=0.81 fall=1
-meas tran tu2 when v(ok2)=0.9 rise=1
-meas tran td2 when v(ok2)=0.9 fall=1
+let half2 = v(vdd2)[0] / 2
+meas tran tu2 when v(ok2)=$&half2 rise=1
+meas tran td2 when v(ok2)=$&half2 fall=1
 meas tran tu3 when v(ok3)=0.99 rise=1
 meas tran td3 when v(ok3)=0.99 fall=1
 meas tran trip_up_162_v find v(vstim) at=tu1
 meas tran trip_down_162_v find v(vstim) at=td1
-meas tran trip_up_180_v find v(vstim) at=tu2
-meas tran trip_down_180_v find v(vstim) at=td2
+meas tran trip_up_corner_v find v(vstim) at=tu2
+meas tran trip_down_corner_v find v(vstim) at=td2
 meas tran trip_up_198_v find v(vstim) at=tu3
 meas tran trip_down_198_v find v(vstim) at=td3
-let trip_up_v = (trip_up_162_v + trip_up_198_v + abs(trip_up_162_v - trip_up_198_v))/2
-let trip_up_v = (trip_up_v + trip_up_180_v + abs(trip_up_v - trip_up_180_v))/2
-let trip_down_v = (trip_down_162_v + trip_down_198_v - abs(trip_down_162_v - trip_down_198_v))/2
-let trip_down_v = (trip_down_v + trip_down_180_v - abs(trip_down_v - trip_down_180_v))/2
+* highest rising and lowest falling trip over the three supplies
+let ups = vector(3)
+let ups[0] = trip_up_162_v
+let ups[1] = trip_up_corner_v
+let ups[2] = trip_up_198_v
+let trip_up_v = vecmax(ups)
+let downs = vector(3)
+let downs[0] = trip_down_162_v
+let downs[1] = trip_down_corner_v
+let downs[2] = trip_down_198_v
+let trip_down_v = vecmin(downs)
 
 * OK with VSTIM absent, largest of the three cores
 meas tran okv1 max v(ok1) from=0 to=0.1m
