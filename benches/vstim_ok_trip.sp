@@ -21,7 +21,7 @@ C3 ok3 0 10f
 
 .control
 set num_threads=1
-save v(vstim) v(ok1) v(ok2) v(ok3) v(x0.div) i(VD3) i(VD1) i(VS)
+save v(vstim) v(vdd2) v(ok1) v(ok2) v(ok3) v(x0.div) i(VD3) i(VD1) i(VS)
 tran 0.5u 2.3m
 
 * VSTIM where OK crosses half its supply, rising and falling
