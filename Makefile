@@ -31,9 +31,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Channel at one corner, with its figures and a plot of one interval
+# signoff sim exits non-zero while rows of the bench stay unmeasured (see signoff/pending),
+# so its status is reported after the plot rather than stopping before it.
 channel: all
-	$(SIGNOFF) sim signoff/channel.toml channel_750 --corner $(CORNER)
-	$(PYTHON) benches/plot_channel.py $(BUILD)/signoff/channel.sim.channel_750/spec/channel_750/$(CORNER) doc/channel_750_$(CORNER).png
+	@$(SIGNOFF) sim signoff/channel.toml channel_750 --corner $(CORNER); status=$$?; \
+	$(PYTHON) benches/plot_channel.py $(BUILD)/signoff/channel.sim.channel_750/spec/channel_750/$(CORNER) doc/channel_750_$(CORNER).png || exit 1; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited with status $$status: rows without a figure are listed in signoff/pending"; fi
 
 signoff: all
 	@for config in $(CONFIGS); do \

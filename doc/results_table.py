@@ -12,6 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+VIEWS = {"model": "model", "logic": "RTL", "sequencer": "RTL", "flow": "routed"}
+
+
 def rows():
     found = []
     for path in ("signoff/channel.limits.toml", "signoff/channel.toml"):
@@ -60,7 +63,7 @@ def main():
                 corners += ", " + ", ".join(f"{k} {v}" for k, v in row["at"].items())
             item = items.get(name)
             text = item["text"] if item else "not run"
-            view = "model" if row["figure"].startswith("model.") else "schematic"
+            view = VIEWS.get(row["figure"].split(".")[0], "schematic")
             worst = "not measured" if "gave no value" in text or "no [[bench]]" in text else text.split(";")[0]
             worst = re.sub(r" \((at least|at most)[^)]*\)", "", worst)
             if row.get("stretch"):

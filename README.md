@@ -46,7 +46,58 @@ loads, schematic view). Each row gives the worst figure over its corners. Rows m
 "own" are the project's rows for the design-review cases and the block budgets; the
 others are the locked rows of the specification.
 
-RESULTS_TABLE
+| Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
+|---|---|---|---|---|---|---|
+| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | schematic | -0.5 to 0.5 % | -0.13621 % at ss_cold | met |
+| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | schematic | -1 to 1 % | 0.09481 % at ff_hot | met |
+| droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | schematic | -0.2 to 0.2 % | -0.0314517 % at tt temp=70 | met |
+| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | schematic | -0.2 to 0.2 % | -0.0319174 % at tt temp=70 sample 5 | met |
+| trim_range | memory.error_pct | tt, ss_cold, ff_hot | schematic | -3.75 to 4 % | 0.101893 % at tt | met |
+| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | schematic | -3.75 to 4 % | 0.0854179 % at tt sample 6 | met |
+| source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | schematic | -0.25 to 0.25 % | -0.0428392 % at ff_hot vstim=4.5 | met |
+| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | schematic | -0.25 to 0.25 % | -0.0352497 % at tt vstim=4.5 | met |
+| amplitude_typical | channel_750.i_anod_ua | tt | schematic | 727.5 to 772.5 uA | 749.944 uA at tt | met |
+| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | schematic | 600 to 900 uA | 855.722 uA at ff_hot | met |
+| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | schematic | <= 150 us | not measured | pending |
+| standby_power | channel_750.standby_uw | tt | schematic | <= 60 uW | 28.987 uW at tt | met |
+| bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 82.98 deg at ff_hot | met |
+| fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 85.24 deg at ss_cold | met |
+| cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 76.69 deg at ff_hot | met |
+| buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 79.57 deg at ff_hot | met |
+| bias_startup | startup.settle_us | tt, ss_cold, ff_hot | schematic | <= 50 us | 0.374 us at ss_cold | met |
+| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | schematic | <= 0.1 pp | not measured | pending |
+| model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | not run | stretch, not judged |
+| model_spread | model.mismatch_750_pct | tt, 10 mismatch samples | model | -0.5 to 0.5 % | not run | stretch, not judged |
+| logic_bench | logic.failures | tt | RTL | <= 0 | not measured | pending |
+| logic_reset | logic.reset_unknowns | tt | RTL | <= 0 | not measured | pending |
+| flow_violations | flow.route_violations | tt | routed | <= 0 | not measured | pending |
+| flow_setup_slow | flow.setup_slack_slow_ns | tt | routed | >= 0 ns | not measured | pending |
+| flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | not measured | pending |
+| flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
+| flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
+| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
+| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 2.0598 V at ff_hot | pending |
+| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | schematic | -10 to 10 ns | 6.27 ns at ss_cold | met |
+| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | schematic | -10 to 10 ns | 5.52 ns at tt | met |
+| regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | schematic | >= 0.2 V | 0.408357 V at ss_cold | met |
+| trim_dnl (own) | trim.trim_dnl_step | tt, ss_cold, ff_hot | schematic | <= 0.5 step | 0.00409269 step at ff_hot | met |
+| trim_monotonic (own) | trim.trim_monotonic | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
+| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | schematic | <= 0.025 % | 0.00584165 % at tt | met |
+| vstim_ok_trip (own) | vstim_ok.trip_up_v | tt, ss_cold, ff_hot | schematic | 3.9 to 4.45 V | 4.337478 V at ss_cold | met |
+| sequencer (own) | sequencer.failures | tt | RTL | <= 0 | 0 at tt | met |
+| bias_standby (own) | bias_op.standby_ua | tt, ss_cold, ff_hot | schematic | <= 20 uA | 17.9662 uA at ff_hot | met |
+| dac_dnl (own) | dac_codes.dnl_max_lsb | tt, ss_cold, ff_hot | schematic | <= 0.5 LSB | 0.0284512 LSB at ff_hot | met |
+| dac_monotonic (own) | dac_codes.monotonic | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
+| source_rout (own) | source_out.rout_c15_27_mohm | tt, ss_cold, ff_hot | schematic | >= 2 MOhm | 3.50724 MOhm at ff_hot | met |
+| source_settle (own) | source_on.settle_c1_us | tt, ss_cold, ff_hot | schematic | <= 5 us | 2.695 us at ss_cold | met |
+| comparator_decides (own) | comparator_res.cmp_ok | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
+| make_before_break_cathodic (own) | outsw_timing.mbb_sk_ns | tt, ss_cold, ff_hot | schematic | >= 1 ns | 4.927 ns at ff_hot | met |
+| make_before_break_anodic (own) | outsw_timing.mbb_sa_ns | tt, ss_cold, ff_hot | schematic | >= 1 ns | 4.1596 ns at ff_hot | met |
+| lshift_power_up (own) | lshift_timing.out1_pu | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 0.04356561 V at ss_cold | met |
+| rail25_high (own) | rail25_dc.v25_max | tt, ss_cold, ff_hot | schematic | <= 2.8 V | 2.605346 V at ss_cold | met |
+| rail25_low (own) | rail25_dc.v25_min | tt, ss_cold, ff_hot | schematic | >= 2.2 V | 2.377 V at ff_hot | met |
+| lshift_power_up_rail (own) | lshift_timing.out2_pu | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 0.001170825 V at ss_cold | met |
+| lshift_thin_stress (own) | lshift_timing.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 1.985431 V at ff_hot | pending |
 
 Only what `signoff` signs off counts: see the next section. The channel itself at
 typical (`make channel`) gives the waveform below.
