@@ -8,9 +8,9 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach c,tt ss ff,$(BUILD)/gmid/$(
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps gmid rtl test channel signoff check clean
+.PHONY: all deps gmid rtl layout test channel crossings signoff check clean
 
-all: deps gmid rtl
+all: deps gmid rtl layout
 
 # Python packages the project imports
 deps: $(BUILD)/deps.stamp
@@ -27,6 +27,11 @@ $(BUILD)/rtl/stim_ctrl: rtl/stim_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# Drawn memory core
+layout: $(BUILD)/gds/memcell.gds
+$(BUILD)/gds/memcell.gds: layout/memcell.py | deps
+	$(PYTHON) layout/memcell.py --out $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -37,6 +42,13 @@ channel: all
 	@$(SIGNOFF) sim signoff/channel.toml channel_750 --corner $(CORNER); status=$$?; \
 	$(PYTHON) benches/plot_channel.py $(BUILD)/signoff/channel.sim.channel_750/spec/channel_750/$(CORNER) doc/channel_750_$(CORNER).png || exit 1; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exited with status $$status: rows without a figure are listed in signoff/pending"; fi
+
+# Shortest bench of each block at the crossings of crossings/crossings.toml, outside CI
+# (make crossings BENCHES="memory loops" CROSSINGS=ss_cold_rc_low for a part of them)
+BENCHES ?=
+CROSSINGS ?=
+crossings: deps rtl
+	SIGNOFF=$(SIGNOFF) $(PYTHON) crossings/run.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -1,9 +1,16 @@
-loop gains of the bias, fine, drain regulation and leakage buffer loops
+loop gains of the bias, coarse, fine, drain regulation and leakage buffer loops
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/bias.sp
 .include $ROOT/cells/dac.sp
 .include $ROOT/cells/source.sp
 .include $ROOT/cells/memcell.sp
+.include $ROOT/cells/memcell_bias.sp
+.include $ROOT/cells/memcell_regamp.sp
+.include $ROOT/cells/memcell_cascode.sp
+.include $ROOT/cells/memcell_coarse.sp
+.include $ROOT/cells/memcell_fine.sp
+.include $ROOT/cells/memcell_ota.sp
+.include $ROOT/cells/memcell_buffer.sp
 .include $ROOT/cells/trim.sp
 .include $ROOT/cells/outsw.sp
 .include $ROOT/cells/comparator.sp
@@ -21,6 +28,8 @@ Von on_l VSS {vdd}
 Xb_on on_l VSS VSS VDD VDD on sky130_fd_sc_hd__buf_2
 Vcoarse coarse_l VSS {vdd}
 Xb_coarse coarse_l VSS VSS VDD VDD coarse sky130_fd_sc_hd__buf_2
+Vlead lead_l VSS {vdd}
+Xb_lead lead_l VSS VSS VDD VDD lead sky130_fd_sc_hd__buf_2
 Vfrst frst_l VSS {vdd}
 Xb_frst frst_l VSS VSS VDD VDD frst sky130_fd_sc_hd__buf_2
 Vc0 c0_l VSS {vdd}
@@ -62,15 +71,23 @@ VCE VRET EN2 0.45
 * extra current into X for the 890 uA headroom case
 IX VSTIM XN 0
 
-* the memory cell from its parts; the fine loop is broken where its sense
-* device meets X, the regulation loop at the cascode gate
+* the memory cell from its parts; the coarse loop is broken where the cascode
+* drain meets X, the fine loop where its sense device meets X, the regulation
+* loop at the cascode gate
 Xpbias IBMEM on ONB VBP VDD VSS memcell_bias
 Xpreg D CGA VBP ONB VDD VSS memcell_regamp
 Vt_cg t_cg CGA dc 0 ac 0
 It_cg 0 t_cg dc 0 ac 0
-Xpstore XN D GC t_cg VSS memcell_store
-Xpcoarse XN GC coarse COARSEI IBMEM VBP VDD VSS memcell_coarse
-Xpfine t_x D FINEI frst IBMEM VBP VDD VSS memcell_fine
+Xpcasc t_k t_cg D memcell_cascode
+Vt_k t_k XN dc 0 ac 0
+It_k 0 t_k dc 0 ac 0
+Xpcore D GC GF1 GF2 IBMEM VDD VSS memcell
+Xpcoarse XN GC MC coarse lead COARSEI VSS memcell_coarse
+Xpbufc GC MC MC IBMEM VBP VDD VSS memcell_buffer
+Xpfine t_x XS OA OB M1 M2 GF1 GF2 FINEI VSS memcell_fine
+Xpota XS OA OB frst IBMEM VBP VDD VSS memcell_ota
+Xpbuf1 GF1 M1 M1 IBMEM VBP VDD VSS memcell_buffer
+Xpbuf2 GF2 M2 M2 IBMEM VBP VDD VSS memcell_buffer
 Vt_x t_x XN dc 0 ac 0
 It_x 0 t_x dc 0 ac 0
 Cw_d D VSS 40f
@@ -79,6 +96,8 @@ Cw_gc GC VSS 10f
 Cw_cg t_cg VSS 10f
 Cw_ib IBMEM VSS 20f
 Cw_vbp VBP VSS 20f
+Cw_gf1 GF1 VSS 10f
+Cw_gf2 GF2 VSS 10f
 * holds the coarse gate at its sampled value once the switch is open
 RGC GC GCH 10meg
 VGC GCH 0 0.7
@@ -109,7 +128,7 @@ Cw_b_ibcmp b_ibcmp VSS 30f
 .control
 set num_threads=1
 option noopiter
-save v(XN) v(t_x) v(t_cg) v(t_b) v(b_fbx) i(Vt_x) i(Vt_cg) i(Vt_b) i(Vt_bias) v(GC) v(CGA) v(D) v(VDD) v(VSTIM) @m.xpstore.xmk.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(XN) v(t_k) i(Vt_k) v(t_x) v(t_cg) v(t_b) v(b_fbx) i(Vt_x) i(Vt_cg) i(Vt_b) i(Vt_bias) v(GC) v(CGA) v(D) v(VDD) v(VSTIM) @m.xpcasc.xmk.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * Tian's loop gain from a voltage run (vv, iv) and a current run (vi, ii) of one probe,
 * with the sign of negative feedback taken out; the post script takes the margins
@@ -126,6 +145,19 @@ set gcv = $&tmp
 let tmp = v(VDD) - v(CGA)
 set margin_sampling_15 = $&tmp
 
+* coarse loop, code 15
+alter Vt_k acmag=1
+ac dec 20 1k 10g
+set plot_v = $curplot
+let vv = v(t_k)
+let iv = i(Vt_k)
+alter Vt_k acmag=0
+alter It_k acmag=1
+ac dec 20 1k 10g
+alter It_k acmag=0
+let loop = tian({$plot_v}.vv, {$plot_v}.iv, v(t_k), i(Vt_k))
+wrdata loop_coarse_15.txt loop
+
 * bias loop, in this operating point
 alter Vt_bias acmag=1
 ac dec 20 100 1g
@@ -140,17 +172,29 @@ let loop = tian({$plot_v}.vv, {$plot_v}.iv, v(b_fbx), i(Vt_bias))
 wrdata loop_bias.txt loop
 
 * code 15 at 890 uA: extra current into X
-let tmp = 890e-6 - @m.xpstore.xmk.msky130_fd_pr__nfet_g5v0d10v5[id]
+let tmp = 890e-6 - @m.xpcasc.xmk.msky130_fd_pr__nfet_g5v0d10v5[id]
 set ix = $&tmp
 alter IX dc = $ix
 op
 let tmp = v(VDD) - v(CGA)
 set margin_890 = $&tmp
+alter Vt_k acmag=1
+ac dec 20 1k 10g
+set plot_v = $curplot
+let vv = v(t_k)
+let iv = i(Vt_k)
+alter Vt_k acmag=0
+alter It_k acmag=1
+ac dec 20 1k 10g
+alter It_k acmag=0
+let loop = tian({$plot_v}.vv, {$plot_v}.iv, v(t_k), i(Vt_k))
+wrdata loop_coarse_890.txt loop
 alter IX dc = 0
 
 * code 15 fine loop: coarse switch open, gate held
 alter VGC dc = $gcv
 alter Vcoarse dc = 0
+alter Vlead dc = 0
 alter VCOARSEI dc = 0
 alter Vfrst dc = 0
 alter Vt_x acmag=1
@@ -189,6 +233,7 @@ alter Vc1 dc = $vddv
 alter Vc2 dc = 0
 alter Vc3 dc = 0
 alter Vcoarse dc = $vddv
+alter Vlead dc = $vddv
 alter VCOARSEI dc = 2.5
 alter Vfrst dc = $vddv
 alter VFINEI dc = 2.5
@@ -203,6 +248,7 @@ set margin_sampling_2 = $&tmp
 * code 2 fine loop
 alter VGC dc = $gcv
 alter Vcoarse dc = 0
+alter Vlead dc = 0
 alter VCOARSEI dc = 0
 alter Vfrst dc = 0
 alter Vt_x acmag=1
@@ -223,6 +269,7 @@ alter Vc1 dc = 0
 alter Vc2 dc = 0
 alter Vc3 dc = 0
 alter Vcoarse dc = $vddv
+alter Vlead dc = $vddv
 alter VCOARSEI dc = 2.5
 alter Vfrst dc = $vddv
 alter VFINEI dc = 2.5
@@ -233,6 +280,17 @@ let tmp = v(GC)
 set gcv = $&tmp
 let tmp = v(VDD) - v(CGA)
 set margin_sampling_1 = $&tmp
+alter Vt_k acmag=1
+ac dec 20 1k 10g
+set plot_v = $curplot
+let vv = v(t_k)
+let iv = i(Vt_k)
+alter Vt_k acmag=0
+alter It_k acmag=1
+ac dec 20 1k 10g
+alter It_k acmag=0
+let loop = tian({$plot_v}.vv, {$plot_v}.iv, v(t_k), i(Vt_k))
+wrdata loop_coarse_1.txt loop
 alter Vt_cg acmag=1
 ac dec 20 100 1g
 set plot_v = $curplot
@@ -248,6 +306,7 @@ wrdata loop_cascode_sampling_1.txt loop
 * code 1 fine loop
 alter VGC dc = $gcv
 alter Vcoarse dc = 0
+alter Vlead dc = 0
 alter VCOARSEI dc = 0
 alter Vfrst dc = 0
 alter Vt_x acmag=1

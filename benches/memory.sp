@@ -3,7 +3,7 @@ memory cell at code 15: sample, hold and three consecutive samplings
 .include $ROOT/cells/bias.sp
 .include $ROOT/cells/dac.sp
 .include $ROOT/cells/source.sp
-.include $ROOT/cells/memcell.sp
+.include $ROOT/cells/sink.sp
 .include $ROOT/cells/trim.sp
 .include $ROOT/cells/outsw.sp
 .include $ROOT/cells/comparator.sp
@@ -25,6 +25,7 @@ VRT VRET 0 2.7
 * Interval 1 holds for 25 ticks; intervals 2 and 3 start 31 and 38 ticks after it.
 Vc_on on_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 155.000u {vdd} 155.002u 0 160.000u 0 160.002u {vdd} 190.000u {vdd} 190.002u 0 195.000u 0 195.002u {vdd} 225.000u {vdd} 225.002u 0 226.000u 0)
 Vc_coarse coarse_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 20.000u {vdd} 20.002u 0 160.000u 0 160.002u {vdd} 175.000u {vdd} 175.002u 0 195.000u 0 195.002u {vdd} 210.000u {vdd} 210.002u 0 226.000u 0)
+Vc_lead lead_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 17.500u {vdd} 17.502u 0 160.000u 0 160.002u {vdd} 172.500u {vdd} 172.502u 0 195.000u 0 195.002u {vdd} 207.500u {vdd} 207.502u 0 226.000u 0)
 Vc_frst frst_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 20.000u {vdd} 20.002u 0 160.000u 0 160.002u {vdd} 175.000u {vdd} 175.002u 0 195.000u 0 195.002u {vdd} 210.000u {vdd} 210.002u 0 226.000u 0)
 Vc_fine fine_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 27.500u {vdd} 27.502u 0 160.000u 0 160.002u {vdd} 182.500u {vdd} 182.502u 0 195.000u 0 195.002u {vdd} 217.500u {vdd} 217.502u 0 226.000u 0)
 Vc_sx sx_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 30.005u {vdd} 30.007u 0 160.000u 0 160.002u {vdd} 185.005u {vdd} 185.007u 0 195.000u 0 195.002u {vdd} 220.005u {vdd} 220.007u 0 226.000u 0)
@@ -35,6 +36,7 @@ Vc_code code_l VSS {vdd}
 Vc_off off_l VSS 0
 Xb_on on_l VSS VSS VDD VDD on sky130_fd_sc_hd__buf_2
 Xb_coarse coarse_l VSS VSS VDD VDD coarse sky130_fd_sc_hd__buf_2
+Xb_lead lead_l VSS VSS VDD VDD lead sky130_fd_sc_hd__buf_2
 Xb_frst frst_l VSS VSS VDD VDD frst sky130_fd_sc_hd__buf_2
 Xb_fine fine_l VSS VSS VDD VDD fine sky130_fd_sc_hd__buf_2
 Xb_sx sx_l VSS VSS VDD VDD sx sky130_fd_sc_hd__buf_2
@@ -60,7 +62,7 @@ Xls_finei fine FINEI FINEIB VDD V25 VSS lshift
 Xbias VREF on IBDAC IBMEM IBCMP VDD VSS bias
 Xdac IDAC ITREF IBDAC on code code code code VDD VSS dac
 Xsource Y IDAC ONH ONHB VSTIM VSS source
-Xmem X D IBMEM on ONH ONHB coarse COARSEI fine FINEI frst VDD VSS V25 VSTIM memcell
+Xmem X D IBMEM on coarse lead COARSEI FINEI frst VDD VSS sink
 Xtrim D ITREF off off off off off off off VDD VSS trim
 Xsw X Y ELEC VRET GSX GSD GSK GSAB GSR GSS VSTIM VSS outsw
 Xcmp X VRET CMP off IBCMP on ONH ONHB VDD VSTIM VSS comparator
@@ -84,14 +86,14 @@ option klu
 * the held charge is a fraction of a fC, so the default tolerance moves the held
 * current by up to 0.03% from one sampling to the next
 option reltol=1e-4
-save i(VEL) i(VRT) v(X) v(xmem.xfine.OA) v(xmem.xfine.OB) v(xmem.xcoarse.XC) v(xmem.xfine.XS) v(xmem.GC) v(D)
+save i(VEL) i(VRT) v(X) v(xmem.OA) v(xmem.OB) v(xmem.xcoarse.XC) v(xmem.XS) v(xmem.GC) v(D)
 tran 200n 225u
 
 * highest voltage on the thin side of the isolation devices, and on D,
 * from the raw time points so that no short peak is missed
 let thin = vecmax(v(xmem.xcoarse.XC))
-if vecmax(v(xmem.xfine.XS)) > thin
-  let thin = vecmax(v(xmem.xfine.XS))
+if vecmax(v(xmem.XS)) > thin
+  let thin = vecmax(v(xmem.XS))
 end
 if vecmax(v(xmem.GC)) > thin
   let thin = vecmax(v(xmem.GC))
@@ -101,7 +103,7 @@ if vecmax(v(D)) > thin
 end
 set thin = $&thin
 
-linearize i(VEL) i(VRT) v(X) v(xmem.xfine.OA) v(xmem.xfine.OB)
+linearize i(VEL) i(VRT) v(X) v(xmem.OA) v(xmem.OB)
 let sink = -i(VEL)
 let source = i(VRT)
 
@@ -132,7 +134,7 @@ while n <= 136
   let n = n + 1
 end
 let x_drift = (v(X)[136] - v(X)[125]) * 1e3
-let ota_drift = (v(xmem.xfine.OA)[136] - v(xmem.xfine.OB)[136] - v(xmem.xfine.OA)[125] + v(xmem.xfine.OB)[125]) * 1e3
+let ota_drift = (v(xmem.OA)[136] - v(xmem.OB)[136] - v(xmem.OA)[125] + v(xmem.OB)[125]) * 1e3
 
 echo "error_pct = $&error_1"
 echo "error_1_pct = $&error_1"

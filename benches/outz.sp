@@ -3,7 +3,7 @@ source and sink at code 15 into the electrode and into a short to 2.7 V
 .include $ROOT/cells/bias.sp
 .include $ROOT/cells/dac.sp
 .include $ROOT/cells/source.sp
-.include $ROOT/cells/memcell.sp
+.include $ROOT/cells/sink.sp
 .include $ROOT/cells/trim.sp
 .include $ROOT/cells/outsw.sp
 .include $ROOT/cells/comparator.sp
@@ -28,6 +28,7 @@ VRE ER 0 2.7
 * controls: sample over ticks 0 to 5, then SK from tick 5 to 25
 Vc_on on_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 132.500u {vdd} 132.502u 0 136.000u 0)
 Vc_coarse coarse_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 20.000u {vdd} 20.002u 0 136.000u 0)
+Vc_lead lead_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 17.500u {vdd} 17.502u 0 136.000u 0)
 Vc_frst frst_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 20.000u {vdd} 20.002u 0 136.000u 0)
 Vc_fine fine_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 27.500u {vdd} 27.502u 0 136.000u 0)
 Vc_sx sx_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 30.005u {vdd} 30.007u 0 136.000u 0)
@@ -39,6 +40,7 @@ Vc_code code_l VSS {vdd}
 Vc_off off_l VSS 0
 Xb_on on_l VSS VSS VDD VDD on sky130_fd_sc_hd__buf_2
 Xb_coarse coarse_l VSS VSS VDD VDD coarse sky130_fd_sc_hd__buf_2
+Xb_lead lead_l VSS VSS VDD VDD lead sky130_fd_sc_hd__buf_2
 Xb_frst frst_l VSS VSS VDD VDD frst sky130_fd_sc_hd__buf_2
 Xb_fine fine_l VSS VSS VDD VDD fine sky130_fd_sc_hd__buf_2
 Xb_sx sx_l VSS VSS VDD VDD sx sky130_fd_sc_hd__buf_2
@@ -65,7 +67,7 @@ Xls_finei fine FINEI FINEIB VDD V25 VSS lshift
 Xbias VREF on IBDAC IBMEM IBCMP VDD VSS bias
 Xdac IDAC ITREF IBDAC on code code code code VDD VSS dac
 Xsource Y IDAC ONH ONHB VSTIM VSS source
-Xmem X D IBMEM on ONH ONHB coarse COARSEI fine FINEI frst VDD VSS V25 VSTIM memcell
+Xmem X D IBMEM on coarse lead COARSEI FINEI frst VDD VSS sink
 Xtrim D ITREF off off off off off off off VDD VSS trim
 Xsw X Y ELEC VRET GSX GSD GSK GSAB GSR GSS VSTIM VSS outsw
 Xcmp X VRET CMP off IBCMP on ONH ONHB VDD VSTIM VSS comparator

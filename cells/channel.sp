@@ -26,11 +26,11 @@ Xin_ok vok VSS VSS VDD VDD vok_b sky130_fd_sc_hd__buf_2
 Ain [clk_b rst_b en_b c0_b c1_b c2_b c3_b cmp_b vok_b t0_b t1_b t2_b t3_b t4_b]
 + [d_clk d_rst d_en d_c0 d_c1 d_c2 d_c3 d_cmp d_vok d_t0 d_t1 d_t2 d_t3 d_t4] to_logic
 Actl [d_clk d_rst d_en d_c0 d_c1 d_c2 d_c3 d_cmp d_vok d_t0 d_t1 d_t2 d_t3 d_t4]
-+ [d_on d_sx d_sd d_sk d_sa d_sr d_ss d_coarse d_fine d_frst d_trim_on d_half d_strobe
++ [d_on d_sx d_sd d_sk d_sa d_sr d_ss d_coarse d_fine d_frst d_lead d_trim_on d_half d_strobe
 + d_dc0 d_dc1 d_dc2 d_dc3 d_done d_fault] stim_ctrl_cosim
-Aout [d_on d_sx d_sd d_sk d_sa d_sr d_ss d_coarse d_fine d_frst d_trim_on d_half d_strobe
+Aout [d_on d_sx d_sd d_sk d_sa d_sr d_ss d_coarse d_fine d_frst d_lead d_trim_on d_half d_strobe
 + d_dc0 d_dc1 d_dc2 d_dc3 d_done d_fault]
-+ [on_l sx_l sd_l sk_l sa_l sr_l ss_l coarse_l fine_l frst_l trim_on_l half_l strobe_l
++ [on_l sx_l sd_l sk_l sa_l sr_l ss_l coarse_l fine_l frst_l lead_l trim_on_l half_l strobe_l
 + dc0_l dc1_l dc2_l dc3_l done_l fault_l] to_analog
 
 * output buffers
@@ -44,6 +44,7 @@ Xo_ss ss_l VSS VSS VDD VDD ss sky130_fd_sc_hd__buf_2
 Xo_coarse coarse_l VSS VSS VDD VDD coarse sky130_fd_sc_hd__buf_2
 Xo_fine fine_l VSS VSS VDD VDD fine sky130_fd_sc_hd__buf_2
 Xo_frst frst_l VSS VSS VDD VDD frst sky130_fd_sc_hd__buf_2
+Xo_lead lead_l VSS VSS VDD VDD lead sky130_fd_sc_hd__buf_2
 Xo_trim trim_on_l VSS VSS VDD VDD trim_on sky130_fd_sc_hd__buf_2
 Xo_half half_l VSS VSS VDD VDD half sky130_fd_sc_hd__buf_2
 Xo_strobe strobe_l VSS VSS VDD VDD strobe sky130_fd_sc_hd__buf_2
@@ -54,7 +55,7 @@ Xo_dc3 dc3_l VSS VSS VDD VDD dc3 sky130_fd_sc_hd__buf_2
 Xo_done done_l VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
 Xo_fault fault_l VSS VSS VDD VDD CAL_FAULT sky130_fd_sc_hd__buf_2
 
-Xcore VDD VSS VSTIM VREF VRET ELEC on sx sd sk sa sr ss coarse fine frst trim_on half strobe
+Xcore VDD VSS VSTIM VREF VRET ELEC on sx sd sk sa sr ss coarse fine frst lead trim_on half strobe
 + dc0 dc1 dc2 dc3 t0_b t1_b t2_b t3_b t4_b cmp vok channel_core
 
 * wire from the logic to the analog core
@@ -68,6 +69,7 @@ Cw_ss ss VSS 50f
 Cw_coarse coarse VSS 50f
 Cw_fine fine VSS 50f
 Cw_frst frst VSS 50f
+Cw_lead lead VSS 50f
 Cw_trim_on trim_on VSS 50f
 Cw_half half VSS 50f
 Cw_strobe strobe VSS 50f

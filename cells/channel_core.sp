@@ -1,13 +1,13 @@
 * channel_core: the analog channel with its level shifters, logic inputs as pins
 .subckt channel_core VDD VSS VSTIM VREF VRET ELEC
-+ ON SX SD SK SA SR SS COARSE FINE FRST TRIM_ON HALF STROBE
++ ON SX SD SK SA SR SS COARSE FINE FRST LEAD TRIM_ON HALF STROBE
 + C0 C1 C2 C3 T0 T1 T2 T3 T4 CMP VOK
 
 * references and current paths
 Xbias VREF ON IBDAC IBMEM IBCMP VDD VSS bias
 Xdac IDAC ITREF IBDAC ON C0 C1 C2 C3 VDD VSS dac
 Xsource Y IDAC ONH ONHB VSTIM VSS source
-Xmem X D IBMEM ON ONH ONHB COARSE COARSEI FINE FINEI FRST VDD VSS V25 VSTIM memcell
+Xsink X D IBMEM ON COARSE LEAD COARSEI FINEI FRST VDD VSS sink
 Xtrim D ITREF TRIM_ON HALF T0 T1 T2 T3 T4 VDD VSS trim
 Xcmp X VRET CMP STROBE IBCMP ON ONH ONHB VDD VSTIM VSS comparator
 Xsw X Y ELEC VRET GSX GSD GSK GSAB GSR GSS VSTIM VSS outsw

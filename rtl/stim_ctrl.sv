@@ -30,6 +30,7 @@ module stim_ctrl (
     output logic coarse,
     output logic fine,
     output logic frst,
+    output logic lead,
     output logic trim_on,
     output logic half,
     output logic strobe,
@@ -219,14 +220,18 @@ module stim_ctrl (
     if (!rst_sync) drive <= PARKED;
     else drive <= pattern(state_next, tick_next);
 
-  // Half-tick edges: the fine hold at 4.5, and in each trial the strobe from 7 to 7.5
-  // and the X reset from 7.5 to 8, so that the strobe and the reset never share an edge
-  logic fine_late, trial_late;
+  // Half-tick edges: the coarse lead opens at 2.5, half a tick before the coarse hold,
+  // so that the coarse loop settles again before the switch defines the held charge; the
+  // fine hold at 4.5; and in each trial the strobe from 7 to 7.5 and the X reset from
+  // 7.5 to 8, so that the strobe and the reset never share an edge
+  logic lead_late, fine_late, trial_late;
   always_ff @(negedge clk or negedge rst_sync)
     if (!rst_sync) begin
+      lead_late  <= 1'b0;
       fine_late  <= 1'b0;
       trial_late <= 1'b0;
     end else begin
+      lead_late  <= (state == CAL || state == PULSE) && tick == 8'd2;
       fine_late  <= (state == CAL || state == PULSE) && tick <= 8'd3;
       trial_late <= drive.trial;
     end
@@ -240,6 +245,7 @@ module stim_ctrl (
   assign ss = drive.ss;
   assign coarse = drive.coarse;
   assign frst = drive.coarse;
+  assign lead = drive.coarse & ~lead_late;
   assign fine = fine_late;
   assign trim_on = drive.trim_on;
   assign half = drive.half;

@@ -9,20 +9,20 @@ module tb_stim_ctrl;
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, cmp = 1'b0, vstim_ok = 1'b1;
   logic [3:0] code = 4'd0;
   logic [4:0] trim = 5'd0;
-  logic on, sx, sd, sk, sa, sr, ss, coarse, fine, frst, trim_on, half, strobe;
+  logic on, sx, sd, sk, sa, sr, ss, coarse, fine, frst, lead, trim_on, half, strobe;
   logic dcode0, dcode1, dcode2, dcode3, cal_done, cal_fault;
   int failures = 0;
 
   stim_ctrl dut (
       .clk, .rst_n, .en, .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]),
       .cmp, .vstim_ok, .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]),
-      .trim4(trim[4]), .on, .sx, .sd, .sk, .sa, .sr, .ss, .coarse, .fine, .frst, .trim_on,
+      .trim4(trim[4]), .on, .sx, .sd, .sk, .sa, .sr, .ss, .coarse, .fine, .frst, .lead, .trim_on,
       .half, .strobe, .dcode0, .dcode1, .dcode2, .dcode3, .cal_done, .cal_fault);
 
   always #(TICK / 2) clk = ~clk;
 
   wire [3:0] dcode = {dcode3, dcode2, dcode1, dcode0};
-  wire [12:0] outputs = {on, sx, sd, sk, sa, sr, ss, coarse, fine, frst, trim_on, half, strobe};
+  wire [13:0] outputs = {on, sx, sd, sk, sa, sr, ss, coarse, fine, frst, lead, trim_on, half, strobe};
 
   task automatic check(input logic condition, input string what);
     if (!condition) begin
@@ -70,9 +70,10 @@ module tb_stim_ctrl;
 
   // Half-tick pattern of every calibration and interval from its first edge: h counts
   // half ticks, sampled in the middle of each half tick
-  function automatic logic [12:0] expected(input logic calibration, input int h);
-    logic e_on, e_sx, e_sd, e_sk, e_sa, e_sr, e_ss, e_coarse, e_fine, e_frst, e_trim, e_half, e_strobe;
+  function automatic logic [13:0] expected(input logic calibration, input int h);
+    logic e_on, e_sx, e_sd, e_sk, e_sa, e_sr, e_ss, e_coarse, e_fine, e_frst, e_lead, e_trim, e_half, e_strobe;
     e_coarse = h < 6;
+    e_lead = h < 5;
     e_frst = h < 6;
     e_fine = h >= 1 && h <= 8;
     if (calibration) begin
@@ -98,7 +99,7 @@ module tb_stim_ctrl;
       e_half = 1'b0;
       e_strobe = 1'b0;
     end
-    return {e_on, e_sx, e_sd, e_sk, e_sa, e_sr, e_ss, e_coarse, e_fine, e_frst, e_trim, e_half, e_strobe};
+    return {e_on, e_sx, e_sd, e_sk, e_sa, e_sr, e_ss, e_coarse, e_fine, e_frst, e_lead, e_trim, e_half, e_strobe};
   endfunction
 
   int patterns_checked = 0;
@@ -108,8 +109,8 @@ module tb_stim_ctrl;
     for (int h = 0; h < last; h++) begin
       if (aborted || (h >= 6 && coarse)) return;
       // FINE may stay high through a restart of calibration, so its first half tick is free
-      if ((outputs | (h == 0 ? 13'b0000000010000 : 13'b0)) !==
-          (expected(calibration, h) | (h == 0 ? 13'b0000000010000 : 13'b0))) begin
+      if ((outputs | (h == 0 ? 14'b00000000100000 : 14'b0)) !==
+          (expected(calibration, h) | (h == 0 ? 14'b00000000100000 : 14'b0))) begin
         check(1'b0, $sformatf("%s half tick %0d: outputs %b, expected %b",
                               calibration ? "calibration" : "interval", h, outputs, expected(calibration, h)));
         return;
