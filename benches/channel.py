@@ -14,9 +14,9 @@ from benches import measure, netlist  # noqa: E402
 
 TICK = 5e-6
 VRET = 2.7
-VSTIM_RAMP = (0.0, 5e-6)
-VDD_RAMP = (5e-6, 15e-6)
-RESET_RELEASE = 15e-6
+VSTIM_RAMP = 5e-6
+VDD_RAMP = 10e-6
+RESET_RELEASE = VSTIM_RAMP + VDD_RAMP
 # Clock rises at 2.5 us + n ticks. From the reset release the sequencer needs two
 # edges to leave reset, one more to start, and six ticks of settling, so with the
 # release at 15 us calibration tick 0 falls on 52.5 us.
@@ -30,37 +30,40 @@ READ_DELAY = 1e-6
 LEAF_FILES = "cells/{}.sp"
 
 
-def deck_text(root, code, vdd, nodes, pairs):
+def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_only=False):
     bits = [(code >> k) & 1 for k in range(4)]
     interval = CAL_START + CAL_TICKS * TICK
-    stop = interval + END_TICK * TICK
+    reset = vstim_ramp + VDD_RAMP
+    stop = reset if power_up_only else interval + END_TICK * TICK
     strobes = [CAL_START + tick * TICK for tick in STROBE_TICKS]
     lines = [
         f"* channel bench, code {code}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {root}/cells/sink.sp",
         f".include {root}/cells/channel_core.sp",
         f".include {root}/cells/channel.sp",
         # ngspice lowercases the path in sim_args, so the logic is linked into the run folder
         '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"]',
         "",
-        "* supplies: VSTIM first, then VDD, reset released at the end of the VDD ramp",
-        f"Vstim vstim 0 pwl(0 0 {VSTIM_RAMP[1]} {{vstim}})",
-        f"Vvdd vdd 0 pwl(0 0 {VDD_RAMP[0]} 0 {VDD_RAMP[1]} {{vdd}})",
+        "* supplies: VSTIM first with the return bias following it, then VDD, reset",
+        "* released at the end of the VDD ramp",
+        f"Vstim vstim 0 pwl(0 0 {vstim_ramp:.6g} {{vstim}})",
+        f"Vret vret 0 pwl(0 0 {vstim_ramp:.6g} {VRET})",
+        f"Vvdd vdd 0 pwl(0 0 {vstim_ramp:.6g} 0 {reset:.6g} {{vdd}})",
         "Vref_src vref_src 0 1.0",
         "Rref vref_src vref 1k",
-        f"Vret vret 0 {VRET}",
         "",
         "* electrode: 1 kOhm and 100 nF to the return, with an ammeter",
         "Velec elec elec_m 0",
         "Relec elec_m elec_c 1k",
         "Celec elec_c vret 100n",
-        f".ic v(elec)={VRET} v(elec_m)={VRET} v(elec_c)={VRET}",
+        ".ic v(elec)=0 v(elec_m)=0 v(elec_c)=0",
         "",
         "* logic inputs through 100 Ohm with 2 ns edges",
         f"Vclk clk_s 0 pulse(0 {{vdd}} 2.5u 2n 2n {TICK / 2 - 2e-9} {TICK})",
         "Rclk clk_s clk 100",
-        f"Vrst rst_s 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {{vdd}})",
+        f"Vrst rst_s 0 pwl(0 0 {reset:.6g} 0 {reset + 2e-9:.6g} {{vdd}})",
         "Rrst rst_s rst 100",
         "Ven en_s 0 {vdd}",
         "Ren en_s en 100",
@@ -85,13 +88,14 @@ def deck_text(root, code, vdd, nodes, pairs):
         ".control",
         "set num_threads=1",
     ]
+    strobes = [] if power_up_only else strobes
     for strobe in strobes:
         lines.append(f"stop when time = {strobe + READ_DELAY:.6g}")
     lines.append("run")
     # offset binary: the trial sets one bit, the decision keeps it or clears it
     pins = {4: ("vtrim4", 0.0, vdd), 3: ("vtrim3", vdd, 0.0), 2: ("vtrim2", vdd, 0.0),
             1: ("vtrim1", vdd, 0.0), 0: ("vtrim0", vdd, 0.0)}
-    for k, bit in enumerate(range(4, -1, -1)):
+    for k, bit in enumerate(range(4, -1, -1) if strobes else []):
         source, keep, clear = pins[bit]
         lines += [
             "let cmp_now = v(xchan.cmp_b)",
@@ -118,7 +122,7 @@ def deck_text(root, code, vdd, nodes, pairs):
 
 
 def thin_pairs(root, leaf_cells):
-    files = [Path(os.environ["SIGNOFF_NETLIST"]), root / "cells/channel_core.sp", root / "cells/channel.sp"]
+    files = [Path(os.environ["SIGNOFF_NETLIST"])] + [root / f"cells/{name}.sp" for name in ("sink", "channel_core", "channel")]
     subckts = netlist.read_subckts(files)
     top_nets = ["vdd", "0", "vstim", "vref", "vret", "elec", "clk", "rst", "en", "code0", "code1",
                 "code2", "code3", "trim0", "trim1", "trim2", "trim3", "trim4", "cal_done", "cal_fault"]
@@ -140,6 +144,8 @@ def read_columns(path, count):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--vstim-ramp", type=float, default=VSTIM_RAMP, help="VSTIM rise time in s")
+    parser.add_argument("--power-up-only", action="store_true", help="stop at the reset release")
     args = parser.parse_args()
     root = Path.cwd()
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -155,7 +161,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(logic)
     deck = work / "channel.sp"
-    deck.write_text(deck_text(root, args.code, vdd, nodes, pairs))
+    deck.write_text(deck_text(root, args.code, vdd, nodes, pairs, args.vstim_ramp, args.power_up_only))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "channel.log").write_text(run.stdout + run.stderr)
     # The Icarus shim cannot step back when ngspice rejects a time step just after a
@@ -170,14 +176,27 @@ def main():
         sys.exit("ngspice failed: " + "; ".join(errors[:5]) + f" (see {work / 'channel.log'})")
 
     printed = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
+    stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))}
+    stress_where, stress = measure.worst(stresses, "max")
+    t, (i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault) = read_columns(work / "wave.txt", 8)
+
+    # electrode from the first supply edge to the reset release
+    reset = args.vstim_ramp + VDD_RAMP
+    if t[-1] < reset - 1e-9:
+        sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us, before the reset release")
+    before = t <= reset
+    print(f"elec_pu_charge_nc = {measure.integral(t, i_elec, 0.0, reset) * 1e9:.5f}")
+    print(f"elec_pu_peak_ua = {np.max(np.abs(i_elec[before])) * 1e6:.4f}")
+    print(f"thin_max_v = {stress:.4f}")
+    print(f"thin device with the largest voltage: {stress_where}", file=sys.stderr)
+    if args.power_up_only:
+        return
+
     decisions = [float(printed[f"decision{k}"]) > vdd / 2 for k in range(5)]
     offset_code = 0
     for k, keep in enumerate(decisions):
         if keep:
             offset_code |= 1 << (4 - k)
-    stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))}
-
-    t, (i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault) = read_columns(work / "wave.txt", 8)
 
     interval = CAL_START + CAL_TICKS * TICK
     if t[-1] < interval + (END_TICK - 0.01) * TICK:
@@ -196,7 +215,6 @@ def main():
     balance = measure.charge_balance(t[pulse], i_elec[pulse])
     standby = measure.mean_power(t, v_vdd, -i_vdd, interval + STANDBY_TICKS[0] * TICK,
                                  interval + STANDBY_TICKS[1] * TICK)
-    stress_where, stress = measure.worst(stresses, "max")
 
     print(f"mismatch_pct = {balance['mismatch_pct']:.5f}")
     print(f"i_anod_ua = {balance['i_anod'] * 1e6:.3f}")
@@ -205,10 +223,8 @@ def main():
     print(f"width_anod_us = {balance['width_anod'] * 1e6:.5f}")
     print(f"width_diff_ns = {(balance['width_cath'] - balance['width_anod']) * 1e9:.2f}")
     print(f"standby_uw = {standby * 1e6:.3f}")
-    print(f"thin_max_v = {stress:.4f}")
     print(f"trim_found = {offset_code - 16}")
     print(f"cal_fault = {int(v_fault[-1] > vdd / 2)}")
-    print(f"thin device with the largest voltage: {stress_where}", file=sys.stderr)
     print(f"logic steps waited for ngspice (time reversal notes): {reversals}", file=sys.stderr)
 
 

@@ -21,3 +21,23 @@ The channel bench stays at the default tolerances, where the strobe times and th
 widths that it checks on every run come out as planned at every corner. The accuracy
 loss of a slammed trial stays open in signoff/pending until the co-simulation can run
 at a tighter tolerance. Seen in the channel_750 deck at tt, run outside signoff.
+
+Later, a copy of the channel_750 run at tt (extracted memory core) was made with the
+logic replaced by PWL sources that replay the recorded logic outputs and trim pins
+through the same kit buffers. At the bench's effective settings (reltol 1e-3 with
+trtol 1, which ngspice sets whenever XSPICE devices are present) and at reltol 1e-5 with
+gear, X minus VRET at the five strobes was:
+
+========  ========  ==========  ==========  ==========  ==========  ===========
+Run       Trial 1   Trial 2     Trial 3     Trial 4     Trial 5     Mismatch
+========  ========  ==========  ==========  ==========  ==========  ===========
+Bench     +665 mV   -2479 mV    -2455 mV    -1311 mV    -201 mV     -0.0833%
+Tight     +665 mV   -2478 mV    -2454 mV    -1271 mV    -149 mV     -0.0832%
+========  ========  ==========  ==========  ==========  ==========  ===========
+
+Every decision is the same, the closest trial is 150 mV from VRET against a difference of
+52 mV between the two runs, and the pulse figure agrees to 0.0001 percentage points. A
+trial that lands within the numerical difference of the threshold has a residual near
+half a step either way, and the rounding search then keeps either neighbour, so such a
+flip cannot move the mismatch by more than the half step that the search already allows.
+The pending row on the channel's tolerance is therefore dropped.

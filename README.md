@@ -137,7 +137,7 @@ and `signoff`.
 | VDD, VSS | supply | 1.62 to 1.98 V | core, logic, memory, comparator latch |
 | VSTIM | supply | 4.5 to 5.5 V | source, output switches, level shifters, comparator preamplifier |
 | VREF | in | 1.000 V | reference, seen through 1 kOhm on the bench |
-| VRET | inout | 2.7 V | return electrode |
+| VRET | inout | 2.7 V | return electrode bias; must never lead VSTIM (see below) |
 | ELEC | inout | 0.9 to 3.6 V | working electrode |
 | CLK | in | 200 kHz | one tick is 5 us, an interval 200 ticks |
 | RST_N | in | VDD logic | asynchronous reset, active low; must stay low until VSTIM has reached 4.5 V and VREF is up |
@@ -153,6 +153,19 @@ restarts it. After reset the sequencer waits 6 ticks, then calibrates (16 ticks)
 VSTIM drops below the vstim_ok trip point (4.2 V) everything is parked at once; once it
 is back the sequencer waits 20 ticks, so VSTIM must rise from the trip point to 4.5 V
 within 100 us, and then calibrates again.
+
+The return bias VRET must come up with VSTIM or after it, and go down with it. The
+anodic switch is a PMOS whose n-well sits on VSTIM, so with VRET held at 2.7 V and VSTIM
+below about 2 V its drain junction conducts from the electrode into VSTIM: the first
+channel benches drew 1.5 nC from the electrode (-1.7 mA peak) during a 5 us VSTIM ramp,
+and a 1 ms ramp or a VSTIM loss would move 0.1 to 0.2 uC. We chose a supply rule over a
+circuit fix because the stimulator's return bias is generated from VSTIM on the same
+chip, so it follows VSTIM by construction, and a well switch for the anodic device would
+also need a gate drive that works without VSTIM. The channel benches ramp VRET with
+VSTIM and print the net electrode charge and peak current from the first supply edge to
+the reset release (rows powerup_charge_750 and powerup_charge_slow, the second with a
+1 ms VSTIM ramp). What remains is a spike of about 65 uA for a few nanoseconds while VDD
+comes up, as the switch gates settle; it carries well under 1 pC.
 
 ## How it works
 
