@@ -1,5 +1,6 @@
 * comparator: small steps around VRET, overdrive recovery, offset ramp, input capacitance
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/bias.sp
 .include $ROOT/cells/lshift.sp
 .include $ROOT/cells/comparator.sp
 
@@ -7,11 +8,16 @@ VDD vdd 0 {vdd}
 VST vstim 0 {vstim}
 VRT inn 0 2.7
 
-* enable through a level shifter, 5 uA bias stand-in that follows ON
+* enable through a level shifter; the bias cell feeds the comparator as in the channel
 VON pon 0 PWL(0 0 0.5u 0 0.501u {vdd} 71u {vdd} 71.001u 0)
 XBO pon 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 XLO on onh onhb vdd vstim 0 lshift
-IB vdd ib PWL(0 0 0.5u 0 0.51u 5u 71u 5u 71.01u 0)
+VREFS vrefs 0 1.0
+RREF vrefs vref 1k
+Xbias vref on ibdac ibmem ib vdd 0 bias
+XLD ibdac ibdac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLM ibmem ibmem 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw_ib ib 0 30f
 
 * strobe: rises 0.5 us into every 1 us trial, high for 0.4 us
 VCK pck 0 PULSE(0 {vdd} 2.5u 1n 1n 0.4u 1u)

@@ -189,6 +189,21 @@ ac dec 20 1k 10g
 alter It_k acmag=0
 let loop = tian({$plot_v}.vv, {$plot_v}.iv, v(t_k), i(Vt_k))
 wrdata loop_coarse_890.txt loop
+
+* the same with LEAD open, as in the half tick before the coarse hold
+alter Vlead dc = 0
+alter Vt_k acmag=1
+ac dec 20 1k 10g
+set plot_v = $curplot
+let vv = v(t_k)
+let iv = i(Vt_k)
+alter Vt_k acmag=0
+alter It_k acmag=1
+ac dec 20 1k 10g
+alter It_k acmag=0
+let loop = tian({$plot_v}.vv, {$plot_v}.iv, v(t_k), i(Vt_k))
+wrdata loop_coarse_nolead_890.txt loop
+alter Vlead dc = $vddv
 alter IX dc = 0
 
 * code 15 fine loop: coarse switch open, gate held

@@ -12,6 +12,7 @@ from benches import measure  # noqa: E402
 LOOPS = {
     "bias": ["bias"],
     "coarse": ["coarse_1", "coarse_15", "coarse_890"],
+    "coarse_nolead": ["coarse_nolead_890"],
     "fine": ["fine_1", "fine_2", "fine_15"],
     "cascode": ["cascode_sampling_1", "cascode_electrode_1", "cascode_electrode_15"],
     "buffer": ["buffer_50", "buffer_130"],

@@ -1,4 +1,4 @@
-memory cell at code 15: sample, hold and three consecutive samplings
+memory cell at a code (15 unless a row sets it): sample, hold and three consecutive samplings
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/bias.sp
 .include $ROOT/cells/dac.sp
@@ -32,7 +32,11 @@ Vc_sx sx_l VSS PWL(0.000u 0 5.000u 0 5.002u {vdd} 30.005u {vdd} 30.007u 0 160.00
 Vc_sk sk_l VSS PWL(0.000u 0 30.000u 0 30.002u {vdd} 155.000u {vdd} 155.002u 0 185.000u 0 185.002u {vdd} 190.000u {vdd} 190.002u 0 220.000u 0 220.002u {vdd} 225.000u {vdd} 225.002u 0 226.000u 0)
 Vc_sd sd_l VSS PWL(0.000u {vdd} 5.000u {vdd} 5.002u 0 30.000u 0 30.002u {vdd} 160.000u {vdd} 160.002u 0 185.000u 0 185.002u {vdd} 195.000u {vdd} 195.002u 0 220.000u 0 220.002u {vdd} 226.000u {vdd})
 Vc_sr sr_l VSS PWL(0.000u {vdd} 5.000u {vdd} 5.002u 0 155.000u 0 155.002u {vdd} 160.000u {vdd} 160.002u 0 190.000u 0 190.002u {vdd} 195.000u {vdd} 195.002u 0 225.000u 0 225.002u {vdd} 226.000u {vdd})
-Vc_code code_l VSS {vdd}
+.param code=15
+Vc_c0 c0_l VSS {vdd * (code - 2 * floor(code / 2))}
+Vc_c1 c1_l VSS {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vc_c2 c2_l VSS {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vc_c3 c3_l VSS {vdd * floor(code / 8)}
 Vc_off off_l VSS 0
 Xb_on on_l VSS VSS VDD VDD on sky130_fd_sc_hd__buf_2
 Xb_coarse coarse_l VSS VSS VDD VDD coarse sky130_fd_sc_hd__buf_2
@@ -43,7 +47,10 @@ Xb_sx sx_l VSS VSS VDD VDD sx sky130_fd_sc_hd__buf_2
 Xb_sk sk_l VSS VSS VDD VDD sk sky130_fd_sc_hd__buf_2
 Xb_sd sd_l VSS VSS VDD VDD sd sky130_fd_sc_hd__buf_2
 Xb_sr sr_l VSS VSS VDD VDD sr sky130_fd_sc_hd__buf_2
-Xb_code code_l VSS VSS VDD VDD code sky130_fd_sc_hd__buf_2
+Xb_c0 c0_l VSS VSS VDD VDD c0 sky130_fd_sc_hd__buf_2
+Xb_c1 c1_l VSS VSS VDD VDD c1 sky130_fd_sc_hd__buf_2
+Xb_c2 c2_l VSS VSS VDD VDD c2 sky130_fd_sc_hd__buf_2
+Xb_c3 c3_l VSS VSS VDD VDD c3 sky130_fd_sc_hd__buf_2
 Xb_off off_l VSS VSS VDD VDD off sky130_fd_sc_hd__buf_2
 
 * level shifters and the 2.5 V rail
@@ -60,7 +67,7 @@ Xls_finei fine FINEI FINEIB VDD V25 VSS lshift
 
 * channel blocks, trim off
 Xbias VREF on IBDAC IBMEM IBCMP VDD VSS bias
-Xdac IDAC ITREF IBDAC on code code code code VDD VSS dac
+Xdac IDAC ITREF IBDAC on c0 c1 c2 c3 VDD VSS dac
 Xsource Y IDAC ONH ONHB VSTIM VSS source
 Xmem X D IBMEM on coarse lead COARSEI FINEI frst VDD VSS sink
 Xtrim D ITREF off off off off off off off VDD VSS trim

@@ -10,6 +10,6 @@ XMS2 XC COARSE MC VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 p
 XMS3 MC COARSE GC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small, its charge alone reaches GC
 
 * lead across XMS3
-XMZ MC LEAD NZ VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 pd=27.48 ps=33.1 ; 0.2 kOhm at ss, well below XCZ's reactance at the loop's crossover
+XMZ NZ LEAD MC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.06 ; 0.3 kOhm at ss, below the reactance of XCZ at the crossover; NZ on the smaller drain side, because its leakage reaches GC
 XCZ GC NZ sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, bottom plate on the floating side
 .ends memcell_coarse

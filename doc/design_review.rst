@@ -71,7 +71,7 @@ Unless another run is named, the figures come from the CI run of the first whole
        outside the range the headroom budget assumed.
      - degrades margin at a required crossing
      - Headroom budgeted at 890 uA; ELEC range widened.
-     - Not run yet: the 890 uA case through the whole channel belongs to the crossing runs (pending crossings). The loops bench holds its regulation margin at 890 uA (0.408 V, ss_cold).
+     - channel_750 at the crossing of ss devices with low resistors and capacitors (0 C, 1.62 V, 4.5 V): 886 uA, ELEC down to 0.926 V, mismatch -0.156% (crossing runs, schematic); the loops bench holds its regulation margin at 890 uA (0.408 V, ss_cold)
    * - 9
      - Nothing equalises C_f1 and C_f2 before coarse sampling, so the coarse memory samples
        the source minus the previous fine correction and the fine pair saturates after a
@@ -96,3 +96,116 @@ Unless another run is named, the figures come from the CI run of the first whole
        ramp); RST_N must stay low until VSTIM has reached 4.5 V; stimulation is blocked
        while CAL_FAULT is high.
      - vstim_ok bench: rises at 4.32 to 4.34 V of VSTIM over VDD 1.62 to 1.98 V at every corner (row vstim_ok_trip); sequencer bench covers the 20-tick wait and the CAL_FAULT block. With VREF absent vstim_ok reads VSTIM present (pending review_vref_absent).
+
+Review of the first whole channel
+---------------------------------
+
+The first whole channel was then read as at a design review, with its netlists, its
+benches and the waveforms of a CI run at the three corners, and with extra runs made for
+the purpose. Every transistor row met its limit on the schematic; the rows below are what
+they did not see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - Power-up with VRET at 2.7 V and VSTIM rising from 0: the drain junction of the
+       anodic PMOS switch conducts into its VSTIM well, so 1.5 nC left the electrode
+       (-1.7 mA peak) before reset release at every corner, and a 1 ms ramp or a VSTIM
+       loss would move 0.1 to 0.2 uC.
+     - unbalanced charge into the electrode outside any pulse
+     - Supply rule: VRET is generated from VSTIM and never leads it, up or down. The
+       benches ramp VRET with VSTIM.
+     - rows powerup_charge_750 (channel_750, tt: -0.0002 nC, peak 67 uA for a few ns
+       while VDD comes up) and powerup_charge_slow (powerup bench, 1 ms VSTIM ramp, tt:
+       -0.0002 nC)
+   * - 13
+     - When the coarse switch closes X rings at 36 MHz with a damping ratio near 0.06 at
+       ss_cold: the coarse loop had 16 degrees of phase margin and no probe.
+     - coarse loop near oscillation, worse at 890 uA and with the extracted core
+     - Isolation device and outer switch widened, and a 2 pF MIM bridge across the inner
+       switch, switched in by a new sequencer output LEAD that opens half a tick before
+       COARSE, so that the leakage buffer's offset never reaches GC.
+     - row coarse_stability (loops bench, Tian probe at codes 1 and 15 and 890 uA): 55
+       degrees at ss_cold and 890 uA, 62 to 64 degrees at tt and ff_hot
+   * - 14
+     - The trim step was I/413 (tt) to I/420 (ss_cold) and TRIM = 0 sat -0.45 to -0.86
+       step from zero, so the top of the trim was +3.37% instead of +3.75%.
+     - the trim missed its specified range
+     - Every trim reference built from the same units as the steps; the NMOS reference
+       drain held at the level of D by an OTA that samples D.
+     - rows trim_top, trim_zero and trim_bottom at codes 15, 2 and 1 (trim bench, every
+       corner): zero within 0.014 step; see signoff/pending for the end points at codes 1
+       and 2, which the source's ratio moves
+   * - 15
+     - trim_dnl, trim_monotonic and comparator_decides were judged at nominal matching,
+       where identical devices make them true by construction.
+     - rows that could not fail
+     - Ten fixed-seed mismatch samples; the comparator is stated as the current at X that
+       it must resolve in one trial (a quarter step at code 1, 31 nA).
+     - rows trim_dnl_mismatch (DNL 0.18 step worst of 10, tt), trim_monotonic_mismatch and
+       comparator_resolves_mismatch (every sample resolves 31 nA, the worst just so)
+   * - 16
+     - The review table named RUN1 to RUN11 and the README showed RESULTS_TABLE and a
+       missing plot.
+     - the record claimed coverage that it did not show
+     - Both tables written from the CI run; this table names its rows and pending keys.
+     - README results table and this table
+
+Review of the changes to the plan
+---------------------------------
+
+The changes made while closing the corners (the memory split into a drawn core and
+schematic leaves, the switched lead of the coarse loop on a new sequencer output LEAD,
+and the supply rule for VRET) were reviewed by working cases through them, with runs of
+the memory, loops and channel benches and of the sequencer in Icarus in a copy of the
+project. Three faults came out; none failed a row at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The floating node of the coarse lead leaks onto GC: at ff_hot and 70 C the droop
+       went from -0.030% to -0.096% at code 15 and to -0.168% at code 1, which no row
+       measured.
+     - margin lost on the droop row at low codes
+     - The lead switch narrowed to 16 um with the floating node on its smaller drain
+       side; the droop is now also judged at code 1.
+     - rows droop and droop_code1 (memory bench, 70 C, every corner): -0.072% at code 15
+       and -0.121% at code 1 at ff_hot
+   * - 18
+     - The supply rule was tested on the way up only. With VSTIM lost for 50 us during a
+       cathodic phase, 2.84 nC left the electrode with VRET following VSTIM, and 60.7 nC
+       (1.39 mA peak) with VRET held at 2.7 V.
+     - charge into the electrode during a brown-out, left to the system
+     - The rule is stated as a number: VRET at most 0.3 V above VSTIM at every instant,
+       collapse included.
+     - pending review_vstim_loss (a channel run with VSTIM lost and VRET following at the
+       largest allowed lag)
+   * - 19
+     - For the half tick between LEAD and COARSE the coarse loop runs without its lead,
+       at 25 degrees at ss_cold, and nothing judged that state.
+     - an unchecked loop state
+     - The state is probed and held to a floor of its own; the sequencer testbench checks
+       that LEAD is never closed while COARSE is open, a restart included.
+     - rows coarse_stability_lead_open (loops bench, 890 uA: 31 degrees at ss_cold) and
+       sequencer
+
+The cases that held: LEAD only ever high while COARSE is high, after reset, across a VSTIM
+loss and across restarts; the half tick without the lead settles the lead switch's charge
+(GC unchanged before COARSE falls); X's steps move GC by 20 uV with or without the lead
+path; the thin side of the coarse switch stays above -0.16 V; no thin device above 1.59 V
+in the memory bench at any corner, the 1.62 V crossing included; the untrimmed error stays
+at 0.095% to 0.141% over ten samples at ff_hot.

@@ -131,6 +131,7 @@ module tb_stim_ctrl;
     check(!(sk && sa), "SK and SA closed together");
     check(!(sa && sx), "SA and SX closed together");
     check(!(strobe && sr), "strobe while X is reset");
+    check(!(lead && !coarse), "LEAD closed while COARSE is open");
   end
 
   // A running interval keeps its code

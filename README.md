@@ -137,7 +137,7 @@ and `signoff`.
 | VDD, VSS | supply | 1.62 to 1.98 V | core, logic, memory, comparator latch |
 | VSTIM | supply | 4.5 to 5.5 V | source, output switches, level shifters, comparator preamplifier |
 | VREF | in | 1.000 V | reference, seen through 1 kOhm on the bench |
-| VRET | inout | 2.7 V | return electrode bias; must never lead VSTIM (see below) |
+| VRET | inout | 2.7 V | return electrode bias; at most 0.3 V above VSTIM at every instant (see below) |
 | ELEC | inout | 0.9 to 3.6 V | working electrode |
 | CLK | in | 200 kHz | one tick is 5 us, an interval 200 ticks |
 | RST_N | in | VDD logic | asynchronous reset, active low; must stay low until VSTIM has reached 4.5 V and VREF is up |
@@ -154,7 +154,9 @@ VSTIM drops below the vstim_ok trip point (4.2 V) everything is parked at once; 
 is back the sequencer waits 20 ticks, so VSTIM must rise from the trip point to 4.5 V
 within 100 us, and then calibrates again.
 
-The return bias VRET must come up with VSTIM or after it, and go down with it. The
+The return bias VRET must never be more than 0.3 V above VSTIM, at power-up, in
+operation and when VSTIM collapses, so a VRET source with decoupling must discharge as
+fast as VSTIM falls. The
 anodic switch is a PMOS whose n-well sits on VSTIM, so with VRET held at 2.7 V and VSTIM
 below about 2 V its drain junction conducts from the electrode into VSTIM: the first
 channel benches drew 1.5 nC from the electrode (-1.7 mA peak) during a 5 us VSTIM ramp,
