@@ -27,7 +27,8 @@ Xls_on on ONH ONHB VDD VSTIM VSS lshift
 
 * chain; Y swept by the bench return VY
 Xbias VREF on IBDAC IBMEM IBCMP VDD VSS bias
-Xdac IDAC ITREF IBDAC on c0 c1 c2 c3 VDD VSS dac
+Xdac IDACD ITREF IBDAC on c0 c1 c2 c3 VDD VSS dac
+VIDAC IDAC IDACD 0
 Xsource Y IDAC ONH ONHB VSTIM VSS source
 VY Y 0 2.7
 XTR ITREF ITREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -38,10 +39,11 @@ Cw_ibdac IBDAC VSS 30f
 
 .control
 set num_threads=1
-save i(VY) v(Y) v(VSTIM) v(VDD)
+save i(VY) i(VIDAC) v(Y) v(VSTIM) v(VDD)
 
 * Each code: current out of Y at 2.7, 0.9 and 3.6 V, output resistance at
-* 2.7 V and its least value over Y = 0.7 to 3.6 V
+* 2.7 V and its least value over Y = 0.7 to 3.6 V, and the ratio error
+* against ten times IDAC, the largest of the three Y values
 
 dc VY 0.5 4.0 0.1
 let iy = i(VY)
@@ -53,6 +55,19 @@ meas dc r27 find rout at=2.7
 meas dc rmin min rout from=0.7 to=3.6
 meas dc vstim find v(VSTIM) at=2.7
 meas dc vddv find v(VDD) at=2.7
+meas dc d27 find i(VIDAC) at=2.7
+meas dc d09 find i(VIDAC) at=0.9
+meas dc d36 find i(VIDAC) at=3.6
+let ratio = (i27 / (10 * d27) - 1) * 100
+let e09 = (i09 / (10 * d09) - 1) * 100
+let e36 = (i36 / (10 * d36) - 1) * 100
+if abs(e09) > abs(ratio)
+  let ratio = e09
+end
+if abs(e36) > abs(ratio)
+  let ratio = e36
+end
+let src_ratio_c15_pct = ratio
 let i15_27_ua = i27 * 1e6
 let i15_09_ua = i09 * 1e6
 let i15_36_ua = i36 * 1e6
@@ -63,6 +78,7 @@ echo "i_c15_09_ua = $&i15_09_ua"
 echo "i_c15_36_ua = $&i15_36_ua"
 echo "rout_c15_27_mohm = $&rout15_27_mohm"
 echo "rout_c15_min_mohm = $&rout15_min_mohm"
+echo "src_ratio_c15_pct = $&src_ratio_c15_pct"
 
 * headroom: the VSTIM - Y at which the current first leaves 0.1% of its
 * 2.7 V value, searched in 20 mV steps from VSTIM - 1.2 V
@@ -91,6 +107,19 @@ meas dc r27 find rout at=2.7
 meas dc rmin min rout from=0.7 to=3.6
 meas dc vstim find v(VSTIM) at=2.7
 meas dc vddv find v(VDD) at=2.7
+meas dc d27 find i(VIDAC) at=2.7
+meas dc d09 find i(VIDAC) at=0.9
+meas dc d36 find i(VIDAC) at=3.6
+let ratio = (i27 / (10 * d27) - 1) * 100
+let e09 = (i09 / (10 * d09) - 1) * 100
+let e36 = (i36 / (10 * d36) - 1) * 100
+if abs(e09) > abs(ratio)
+  let ratio = e09
+end
+if abs(e36) > abs(ratio)
+  let ratio = e36
+end
+let src_ratio_c2_pct = ratio
 let i2_27_ua = i27 * 1e6
 let i2_09_ua = i09 * 1e6
 let i2_36_ua = i36 * 1e6
@@ -101,6 +130,7 @@ echo "i_c2_09_ua = $&i2_09_ua"
 echo "i_c2_36_ua = $&i2_36_ua"
 echo "rout_c2_27_mohm = $&rout2_27_mohm"
 echo "rout_c2_min_mohm = $&rout2_min_mohm"
+echo "src_ratio_c2_pct = $&src_ratio_c2_pct"
 
 * code 1
 alter VC0 dc=$&vddv
@@ -116,6 +146,19 @@ meas dc r27 find rout at=2.7
 meas dc rmin min rout from=0.7 to=3.6
 meas dc vstim find v(VSTIM) at=2.7
 meas dc vddv find v(VDD) at=2.7
+meas dc d27 find i(VIDAC) at=2.7
+meas dc d09 find i(VIDAC) at=0.9
+meas dc d36 find i(VIDAC) at=3.6
+let ratio = (i27 / (10 * d27) - 1) * 100
+let e09 = (i09 / (10 * d09) - 1) * 100
+let e36 = (i36 / (10 * d36) - 1) * 100
+if abs(e09) > abs(ratio)
+  let ratio = e09
+end
+if abs(e36) > abs(ratio)
+  let ratio = e36
+end
+let src_ratio_c1_pct = ratio
 let i1_27_ua = i27 * 1e6
 let i1_09_ua = i09 * 1e6
 let i1_36_ua = i36 * 1e6
@@ -126,5 +169,6 @@ echo "i_c1_09_ua = $&i1_09_ua"
 echo "i_c1_36_ua = $&i1_36_ua"
 echo "rout_c1_27_mohm = $&rout1_27_mohm"
 echo "rout_c1_min_mohm = $&rout1_min_mohm"
+echo "src_ratio_c1_pct = $&src_ratio_c1_pct"
 .endc
 .end

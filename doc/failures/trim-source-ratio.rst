@@ -21,3 +21,7 @@ triode at code 1).
 
 Seen in benches/trim.sp (trim_top and trim_bottom at codes 1 and 2) at tt and ff_hot,
 and in a DC deck that reads ITREF, IDAC and the source output at codes 15, 2 and 1.
+
+The source has since been fixed (its own note, on the ratio at low codes): it now gives
+ten times IDAC within 0.19% at codes 1, 2 and 15, and the trim's end points at codes 1
+and 2 are within 0.025 step at every corner (trim bench).
