@@ -47,8 +47,9 @@ channel: all
 # (make crossings BENCHES="memory loops" CROSSINGS=ss_cold_rc_low for a part of them)
 BENCHES ?=
 CROSSINGS ?=
-crossings: deps rtl
+crossings: all
 	SIGNOFF=$(SIGNOFF) $(PYTHON) crossings/run.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
+	$(PYTHON) crossings/tables.py
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -139,10 +139,11 @@ they did not see.
        step from zero, so the top of the trim was +3.37% instead of +3.75%.
      - the trim missed its specified range
      - Every trim reference built from the same units as the steps; the NMOS reference
-       drain held at the level of D by an OTA that samples D.
+       drain held at the level of D by an OTA that samples D. The source, which gave up
+       to 2.5% more than ten times IDAC at code 1, now stays within 0.2%.
      - rows trim_top, trim_zero and trim_bottom at codes 15, 2 and 1 (trim bench, every
-       corner): zero within 0.014 step; see signoff/pending for the end points at codes 1
-       and 2, which the source's ratio moves
+       corner): end points within 0.025 step and zero within 0.014 step; rows
+       source_ratio_c1, _c2 and _c15 (source_out bench, within 0.19%)
    * - 15
      - trim_dnl, trim_monotonic and comparator_decides were judged at nominal matching,
        where identical devices make them true by construction.

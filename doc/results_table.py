@@ -3,6 +3,7 @@
 
 usage: python3 doc/results_table.py [build/signoff/channel/report.json]
 """
+import csv
 import json
 import re
 import sys
@@ -42,6 +43,17 @@ def pending_keys():
     return keys
 
 
+def netlists(report_path):
+    """{row: the views signoff simulated for it}, from the values.csv beside the report."""
+    path = report_path.parent / "spec" / "values.csv"
+    found = {}
+    if path.exists():
+        with open(path, newline="") as stream:
+            for line in csv.DictReader(stream):
+                found.setdefault(line["row"], set()).add(line["netlist"])
+    return found
+
+
 def is_pending(name, keys):
     return any(re.fullmatch(key.replace("*", ".*"), f"channel:spec:{name}") for key in keys)
 
@@ -51,6 +63,7 @@ def main():
     report = json.loads(report_path.read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     keys = pending_keys()
+    views = netlists(report_path)
     lines = ["| Row | Figure | Corners | View | Limit | Worst figure (where) | Status |",
              "|---|---|---|---|---|---|---|"]
     for own in (False, True):
@@ -63,7 +76,7 @@ def main():
                 corners += ", " + ", ".join(f"{k} {v}" for k, v in row["at"].items())
             item = items.get(name)
             text = item["text"] if item else "not run"
-            view = VIEWS.get(row["figure"].split(".")[0], "schematic")
+            view = VIEWS.get(row["figure"].split(".")[0]) or ", ".join(sorted(views.get(name, {"not run"})))
             worst = "not measured" if "gave no value" in text or "no [[bench]]" in text else text.split(";")[0]
             worst = re.sub(r" \((at least|at most)[^)]*\)", "", worst)
             if row.get("stretch"):

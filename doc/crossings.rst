@@ -1,0 +1,115 @@
+Crossing runs
+=============
+
+The three locked corners move everything in step. ss_cold has slow devices, the low
+ends of both supplies, 0 C and high resistors and capacitors, and ff_hot has the
+opposite of each. The specification's ranges let these move apart, and some blocks are
+at their worst there. The amplitude is set by the res_high_po reference resistor, so slow
+devices with low resistors drive the most current (886 uA at code 15) through the least
+headroom, and fast devices at 70 C see their lowest gate drive when both supplies sit at
+the bottom of their range. We ran the shortest bench of each block once at such
+crossings, on the schematic view (every block as hand-written transistors with estimated
+wire loads), outside CI.
+
+Crossings
+---------
+
+The crossings are corners of `crossings/crossings.toml`, which includes
+`signoff/channel.toml` and adds three ``[[corner]]`` entries. Included files add up, so
+the locked corners and every row stay as they are. CI signs off `signoff/*.toml` only and
+never reads this file.
+
+=================  =======  =====  =====  ====  =========  ==============================================
+Crossing           Process  VDD    VSTIM  Temp  Res, cap   Case
+=================  =======  =====  =====  ====  =========  ==============================================
+ss_cold_rc_low     ss       1.62   4.5    0     low        slow and cold; passives against transistors
+ff_hot_low_supply  ff       1.62   4.5    70    low        fast and hot at the bottom of both supplies
+ff_hot_rc_high     ff       1.98   5.5    70    high       passives against transistors
+=================  =======  =====  =====  ====  =========  ==============================================
+
+Slow and cold with ss_cold's own resistors and capacitors is ss_cold itself, which CI
+runs, so the slow-and-cold case needs only the other set (low). That is also the case of
+slow devices with low passives, and it gives the 890 uA of design-review finding 8
+(886.5 uA at the source, source_out). The fast-and-hot crossing at low supply is a corner
+of its own rather than ``--at vdd=1.62 --at vstim=4.5`` on ff_hot, because `signoff sim`
+refuses ``--at vstim`` for a deck that never reads ``{vstim}`` (bias_op, vstim_ok).
+Typical passives with ss or ff lie between the two sets and were not run.
+
+Running them
+------------
+
+::
+
+    make crossings
+    make crossings BENCHES="memory loops trim channel_750"
+    make crossings BENCHES=comparator_res CROSSINGS=ss_cold_rc_low
+
+`crossings/run.py` runs one bench at one crossing at a time, each as
+``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 --schematic -j 1``
+into its own folder ``build/crossings/BENCH/CROSSING``, and keeps what signoff printed
+there beside the table of rows (``spec/table.md``) that signoff sim leaves. With
+``--samples 0`` the mismatch rows are left out. Rows with an ``at`` still apply it, so
+memory runs again at 70 C and at code 1, and outz runs at VSTIM 4.5 V only. A run that
+leaves no table of rows makes the target exit non-zero. `crossings/tables.py` then writes
+the record of every run, quoted as signoff printed it, into the generated section below.
+
+Note that ``--corner`` replaces the corners of every row, so `signoff sim` also judges at
+a crossing the rows that the specification holds at tt alone (amplitude_typical and
+standby_power). Those verdicts are shown as printed and are not counted as misses here.
+
+Misses
+------
+
+The last full run (make crossings, at the circuits of this revision, schematic view, no
+mismatch samples) missed two of the project's own rows and none of the specification's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Crossing
+     - Figure
+     - Limit
+   * - lshift_thin_stress
+     - lshift_timing
+     - ff_hot_rc_high
+     - 1.9854 V
+     - at most 1.98 V
+   * - thin_stress_750
+     - channel_750
+     - ff_hot_rc_high
+     - 2.0776 V
+     - at most 1.98 V
+
+Both are the overshoot of the kit's buffers on logic edges with VDD at 1.98 V, the case
+that already misses at ff_hot and stands in signoff/pending. The crossing adds 23 mV to
+the channel's figure.
+
+At the three crossings the channel's amplitude (886.1, 845.6 and 641.1 uA) is outside the
+727.5 to 772.5 uA of amplitude_typical, a row that the specification holds at tt alone;
+it is inside the 600 to 900 uA of row amplitude. standby_power, also a tt row, is met
+(27.8 to 31.3 uW against 60 uW). The channel's mismatch is +0.048%, +0.048% and +0.020%.
+
+The 890 uA case of design-review finding 8 runs through the whole channel at
+ss_cold_rc_low: 886.1 uA, mismatch +0.048%, and ELEC down to 0.926 V in outz, against the
+0.9 V end of the electrode range. The comparator bench, which first fed a fixed 5 uA,
+now takes its bias from the bias cell as the channel does (6.03 uA there) and decides
+every trial. Some figures are met but close: the fine loop settles in 6.2 us at
+ff_hot_rc_high (memory), of the 7.5 us that it has, and rail25 dips to 2.065 V under
+switching load at ff_hot_low_supply (no row judges the dip).
+
+Not run
+-------
+
+- channel_100, at every crossing. The crossings stress headroom and amplitude, which are
+  worst at code 15, and source_out and trim print their code 2 figures at every crossing.
+- sequencer, which is RTL in Icarus and has no analog corner.
+- memcell_hold, the bench of the drawn memory core in its own configuration
+  (signoff/memcell.toml). The crossing runs use ``--schematic``, so the memory core is
+  simulated from its schematic there, while CI simulates it extracted.
+- Mismatch samples, since every run used ``--samples 0``.
+- ss or ff with typical passives, ss at 70 C, ff at 0 C, and ff with high passives at the
+  low supplies.
+
+.. include:: crossings_runs.rst

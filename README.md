@@ -176,6 +176,7 @@ The timing of one interval, in ticks from its start:
 | Tick | What happens |
 |---|---|
 | 0 | DAC, source and memory on; SX joins Y to X; the coarse memory M_c is diode-connected through the cascode; C_f1 and C_f2 are held at the fine OTA's common mode (FRST) |
+| 2.5 | LEAD opens: the coarse loop loses its lead capacitor and settles out the lead switch's charge |
 | 3 | coarse hold; FRST released, the fine loop corrects the residual at X |
 | 4.5 | fine hold |
 | 5 | trim on; SK closes, then SX opens and SD closes a few ns later (cathodic phase) |
@@ -196,13 +197,27 @@ Departures from the plan, each with its reason:
   pair gates sit at 0.9 to 1.3 V, which an nfet_01v8 gated from a 1.62 V core passes
   only with 70 MOhm at ss and 0 C. The coarse switch stays a pair of nfet_01v8.
 - The memory cascode sits in an isolated p-well with its body on D, so its gate needs no
-  stage on VSTIM; the memcell pins ONH, ONHB, FINE, V25 and VSTIM are unused.
+  stage on VSTIM.
+- The memory is split into the drawn core `memcell` (M_c, C_c, the fine pair with its
+  degeneration resistor and PMOS mirror, C_f1 and C_f2) and schematic leaves for the
+  bias, regulation amplifier, cascode, switches, OTA and buffers, which `sink` places.
+- The coarse loop (M_c diode-connected through the coarse switch and the cascode) had
+  16 degrees of phase margin at ss_cold. A 2 pF MIM capacitor now bridges the inner
+  coarse switch through its own switch on a new sequencer output, LEAD, which opens half
+  a tick before COARSE, so that the leakage buffer's offset never reaches the stored
+  gate voltage.
+- Every trim reference is built from the same units as the steps, and an OTA holds the
+  NMOS reference drain at the level of D, which it samples while the trim is off. The
+  step is then 1/400 of the programmed current and TRIM = 0 lands within 0.02 step.
+- The source's mirror devices are long and its cascodes wide and in wells of their
+  own, so the mirror stays out of triode at code 1 and the output is ten times IDAC
+  within 0.2% at every code.
 - The bias OTA takes its own bias from VREF through a long NMOS, so the bias loop has no
   zero-current state and needs no separate start-up circuit; the startup bench shows it
   settling at every corner.
-- The sequencer uses both clock edges: FINE falls at 4.5, each strobe runs from 7 to
-  7.5 of its trial and the X reset from 7.5 to 8, so that a strobe and a reset never
-  share an edge. CAL_DONE rises at tick 16.
+- The sequencer uses both clock edges: LEAD falls at 2.5, FINE at 4.5, each strobe runs
+  from 7 to 7.5 of its trial and the X reset from 7.5 to 8, so that a strobe and a reset
+  never share an edge. CAL_DONE rises at tick 16.
 - vstim_ok compares a res_high_po divider of VSTIM with VREF instead of a plain inverter,
   so its trip point no longer follows VDD (second review of the plan, case 3).
 - The clamped 2.5 V rail is a block of its own, rail25.
@@ -215,10 +230,12 @@ The design review of the plan and its cases, with the run that covers each, is i
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a block; channel_core.sp and channel.sp above them |
+| cells/ | one subcircuit a block; sink.sp, channel_core.sp and channel.sp above them |
+| layout/ | the gdstk script of the drawn memory core (`make layout`) and its plot |
 | rtl/stim_ctrl.sv | the sequencer |
 | benches/ | ngspice decks, the channel bench (channel.py) and the measurements (measure.py) |
 | gmid/ | gm/ID sweeps and look-up |
-| signoff/ | channel.toml, the locked channel.limits.toml and the pending list |
+| signoff/ | channel.toml, the locked channel.limits.toml, memcell.toml (the drawn core) and the pending list |
+| crossings/ | the crossing runs outside CI (`make crossings`), recorded in doc/crossings.rst |
 | tests/ | the project's own tests; cases/ holds inputs written here |
 | doc/ | design review, failure notes, plots |
