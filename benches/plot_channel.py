@@ -27,7 +27,7 @@ def main():
     bottom.set_ylabel("X (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"channel_750, {folder.name}, schematic")
+    figure.suptitle(f"channel_750, {folder.name}, memcell extracted")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

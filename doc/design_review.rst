@@ -7,8 +7,9 @@ sequences of the logic and the CPU time of the longest run. A second review of t
 added three cases (rows 9 to 11). Each row gives the failing case, its severity, the fix
 and the test or run that covers it. Figures name the bench, corner and view that made
 them; "schematic" means every block as hand-written transistors with estimated wire loads.
-Unless another run is named, the figures come from the CI run of the first whole channel
-(`signoff run signoff/channel.toml`, schematic).
+In rows 1 to 11 the figures come from the CI run of the first whole channel
+(`signoff run signoff/channel.toml`, schematic) unless another run is named; in rows 12
+to 19 they come from the CI run with the memory core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +123,9 @@ they did not see.
      - unbalanced charge into the electrode outside any pulse
      - Supply rule: VRET is generated from VSTIM and never leads it, up or down. The
        benches ramp VRET with VSTIM.
-     - rows powerup_charge_750 (channel_750, tt: -0.0002 nC, peak 67 uA for a few ns
-       while VDD comes up) and powerup_charge_slow (powerup bench, 1 ms VSTIM ramp, tt:
-       -0.0002 nC)
+     - rows powerup_charge_750 (channel_750: -0.0002 to -0.0003 nC at every corner, peak
+       13 to 135 uA for a few ns while VDD comes up) and powerup_charge_slow (powerup
+       bench, 1 ms VSTIM ramp: at most -0.0003 nC)
    * - 13
      - When the coarse switch closes X rings at 36 MHz with a damping ratio near 0.06 at
        ss_cold: the coarse loop had 16 degrees of phase margin and no probe.
@@ -132,8 +133,8 @@ they did not see.
      - Isolation device and outer switch widened, and a 2 pF MIM bridge across the inner
        switch, switched in by a new sequencer output LEAD that opens half a tick before
        COARSE, so that the leakage buffer's offset never reaches GC.
-     - row coarse_stability (loops bench, Tian probe at codes 1 and 15 and 890 uA): 55
-       degrees at ss_cold and 890 uA, 62 to 64 degrees at tt and ff_hot
+     - row coarse_stability (loops bench, Tian probe at codes 1 and 15 and 890 uA): 53
+       degrees at ss_cold and 890 uA, the worst over the corners
    * - 14
      - The trim step was I/413 (tt) to I/420 (ss_cold) and TRIM = 0 sat -0.45 to -0.86
        step from zero, so the top of the trim was +3.37% instead of +3.75%.
@@ -185,7 +186,7 @@ project. Three faults came out; none failed a row at the time.
      - The lead switch narrowed to 16 um with the floating node on its smaller drain
        side; the droop is now also judged at code 1.
      - rows droop and droop_code1 (memory bench, 70 C, every corner): -0.072% at code 15
-       and -0.121% at code 1 at ff_hot
+       (tt) and -0.121% at code 1 (ff_hot), the worst over the corners
    * - 18
      - The supply rule was tested on the way up only. With VSTIM lost for 50 us during a
        cathodic phase, 2.84 nC left the electrode with VRET following VSTIM, and 60.7 nC

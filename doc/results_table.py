@@ -3,7 +3,6 @@
 
 usage: python3 doc/results_table.py [build/signoff/channel/report.json]
 """
-import csv
 import json
 import re
 import sys
@@ -43,15 +42,18 @@ def pending_keys():
     return keys
 
 
-def netlists(report_path):
-    """{row: the views signoff simulated for it}, from the values.csv beside the report."""
-    path = report_path.parent / "spec" / "values.csv"
-    found = {}
-    if path.exists():
-        with open(path, newline="") as stream:
-            for line in csv.DictReader(stream):
-                found.setdefault(line["row"], set()).add(line["netlist"])
-    return found
+def view(report_path, bench):
+    """Schematic, or the drawn core extracted where the bench's runs held memcell."""
+    if bench in VIEWS:
+        return VIEWS[bench]
+    folder = report_path.parent / "spec" / bench
+    runs = list(folder.glob("*/cells.spice"))
+    if not runs:
+        return "not run"
+    extracted = (report_path.parent / "netlists" / "memcell.spice").exists()
+    if extracted and any(".subckt memcell " in path.read_text() for path in runs):
+        return "memcell extracted, rest schematic"
+    return "schematic"
 
 
 def is_pending(name, keys):
@@ -63,7 +65,6 @@ def main():
     report = json.loads(report_path.read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     keys = pending_keys()
-    views = netlists(report_path)
     lines = ["| Row | Figure | Corners | View | Limit | Worst figure (where) | Status |",
              "|---|---|---|---|---|---|---|"]
     for own in (False, True):
@@ -76,7 +77,7 @@ def main():
                 corners += ", " + ", ".join(f"{k} {v}" for k, v in row["at"].items())
             item = items.get(name)
             text = item["text"] if item else "not run"
-            view = VIEWS.get(row["figure"].split(".")[0]) or ", ".join(sorted(views.get(name, {"not run"})))
+            where = view(report_path, row["figure"].split(".")[0])
             worst = "not measured" if "gave no value" in text or "no [[bench]]" in text else text.split(";")[0]
             worst = re.sub(r" \((at least|at most)[^)]*\)", "", worst)
             if row.get("stretch"):
@@ -90,7 +91,7 @@ def main():
             else:
                 status = "missed"
             label = f"{name} (own)" if own else name
-            lines.append(f"| {label} | {row['figure']} | {corners} | {view} | {limit(row)} | {worst} | {status} |")
+            lines.append(f"| {label} | {row['figure']} | {corners} | {where} | {limit(row)} | {worst} | {status} |")
     print("\n".join(lines))
 
 

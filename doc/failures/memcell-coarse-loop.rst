@@ -26,8 +26,8 @@ sequencer output LEAD that falls half a tick before COARSE. The loop, still clos
 without its lead, settles out XMZ's charge in that half tick, and in the hold the
 capacitor hangs from GC on a floating node, so the buffer's offset never reaches GC.
 The isolation device and the outer thin switch are wider (their charge lands on X and
-on MC, which the buffer restores), and the inner switch stays at 2 um. The coarse loop
-now has 55 degrees at ss_cold and 890 uA and 62 to 64 degrees at tt and ff_hot (loops
-bench, schematic), the memory bench's untrimmed error spreads from 0.088% to 0.130% over
-ten samples at tt, and the floating node's junction leakage moves the droop at 70 C from
--0.03% to -0.10% (ff_hot), inside its limit of 0.2%.
+on MC, which the buffer restores), and the inner switch stays at 2 um. With the lead
+switch later narrowed to 16 um (its floating node leaks onto GC), the coarse loop has
+53 degrees at ss_cold and 890 uA and more elsewhere (loops bench, CI), the memory
+bench's untrimmed error spreads by 0.0077% at most over three samplings, and the droop at
+70 C is -0.072% at code 15 and -0.121% at code 1, inside its limit of 0.2%.

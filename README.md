@@ -41,31 +41,33 @@ SystemVerilog in `rtl/`, and runs beside the transistors in ngspice through d_co
 ## Results
 
 The table is written by `doc/results_table.py` from the report of
-`signoff run signoff/channel.toml` (CI, every block as transistors with estimated wire
-loads, schematic view). Each row gives the worst figure over its corners. Rows marked
-"own" are the project's rows for the design-review cases and the block budgets; the
-others are the locked rows of the specification.
+`signoff run signoff/channel.toml` in CI. Every block is hand-written transistors; the
+memory core `memcell` is simulated from its layout's extraction wherever a bench holds
+it, and the other blocks from their schematics with estimated wire loads. Each row gives
+the worst figure over its corners or samples. Rows marked "own" are the project's rows for
+the design-review cases and the block budgets; the others are the locked rows of the
+specification.
 
 | Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
 |---|---|---|---|---|---|---|
-| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | schematic | -0.5 to 0.5 % | -0.13621 % at ss_cold | met |
-| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | schematic | -1 to 1 % | 0.09481 % at ff_hot | met |
-| droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | schematic | -0.2 to 0.2 % | -0.0314517 % at tt temp=70 | met |
-| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | schematic | -0.2 to 0.2 % | -0.0319174 % at tt temp=70 sample 5 | met |
-| trim_range | memory.error_pct | tt, ss_cold, ff_hot | schematic | -3.75 to 4 % | 0.101893 % at tt | met |
-| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | schematic | -3.75 to 4 % | 0.0854179 % at tt sample 6 | met |
-| source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | schematic | -0.25 to 0.25 % | -0.0428392 % at ff_hot vstim=4.5 | met |
-| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | schematic | -0.25 to 0.25 % | -0.0352497 % at tt vstim=4.5 | met |
-| amplitude_typical | channel_750.i_anod_ua | tt | schematic | 727.5 to 772.5 uA | 749.944 uA at tt | met |
-| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | schematic | 600 to 900 uA | 855.722 uA at ff_hot | met |
-| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | schematic | <= 150 us | not measured | pending |
-| standby_power | channel_750.standby_uw | tt | schematic | <= 60 uW | 28.987 uW at tt | met |
-| bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 82.98 deg at ff_hot | met |
-| fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 85.24 deg at ss_cold | met |
-| cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 76.69 deg at ff_hot | met |
-| buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | schematic | >= 45 deg | 79.57 deg at ff_hot | met |
+| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.0513 % at ss_cold | met |
+| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10537 % at tt | met |
+| droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0722108 % at tt temp=70 | met |
+| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0733376 % at tt temp=70 sample 6 | met |
+| trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0511609 % at ff_hot | met |
+| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.056024 % at tt sample 10 | met |
+| source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.047055 % at ff_hot vstim=4.5 | met |
+| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0421457 % at ss_cold vstim=4.5 | met |
+| amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 749.584 uA at tt | met |
+| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 854.825 uA at ff_hot | met |
+| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | not measured | pending |
+| standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 28.991 uW at tt | met |
+| bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 82.98 deg at ff_hot | met |
+| fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 89.07 deg at ss_cold | met |
+| cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 75.74 deg at ff_hot | met |
+| buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 79.57 deg at ff_hot | met |
 | bias_startup | startup.settle_us | tt, ss_cold, ff_hot | schematic | <= 50 us | 0.374 us at ss_cold | met |
-| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | schematic | <= 0.1 pp | not measured | pending |
+| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | not measured | pending |
 | model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | not run | stretch, not judged |
 | model_spread | model.mismatch_750_pct | tt, 10 mismatch samples | model | -0.5 to 0.5 % | not run | stretch, not judged |
 | logic_bench | logic.failures | tt | RTL | <= 0 | not measured | pending |
@@ -75,22 +77,44 @@ others are the locked rows of the specification.
 | flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | not measured | pending |
 | flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
 | flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
-| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
-| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 2.0598 V at ff_hot | pending |
-| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | schematic | -10 to 10 ns | 6.27 ns at ss_cold | met |
-| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | schematic | -10 to 10 ns | 5.52 ns at tt | met |
-| regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | schematic | >= 0.2 V | 0.408357 V at ss_cold | met |
-| trim_dnl (own) | trim.trim_dnl_step | tt, ss_cold, ff_hot | schematic | <= 0.5 step | 0.00409269 step at ff_hot | met |
+| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0886 V at ff_hot | pending |
+| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
+| powerup_charge_750 (own) | channel_750.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00028 nC at ss_cold | met |
+| powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00032 nC at ff_hot | met |
+| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.36 ns at ff_hot | met |
+| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.56 ns at tt | met |
+| regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 0.2 V | 0.40836 V at ss_cold | met |
+| coarse_stability (own) | loops.coarse_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 53.35 deg at ss_cold | met |
+| coarse_stability_lead_open (own) | loops.coarse_nolead_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 20 deg | 31.04 deg at ss_cold | met |
+| trim_dnl (own) | trim.trim_dnl_step | tt, ss_cold, ff_hot | schematic | <= 0.5 step | 0.00127667 step at ff_hot | met |
+| trim_dnl_mismatch (own) | trim.trim_dnl_step | tt, 10 mismatch samples | schematic | <= 0.5 step | 0.184136 step at tt sample 10 | met |
 | trim_monotonic (own) | trim.trim_monotonic | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
-| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | schematic | <= 0.025 % | 0.00584165 % at tt | met |
+| trim_monotonic_mismatch (own) | trim.trim_monotonic | tt, 10 mismatch samples | schematic | >= 1 | 1 at tt sample 1 | met |
+| trim_top_c15 (own) | trim.trim_top_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.00749578 step at ff_hot | met |
+| trim_top_c2 (own) | trim.trim_top_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0100313 step at ss_cold | met |
+| trim_top_c1 (own) | trim.trim_top_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0126103 step at ss_cold | met |
+| trim_zero_c15 (own) | trim.trim_zero_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0138576 step at ff_hot | met |
+| trim_zero_c2 (own) | trim.trim_zero_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0110873 step at ff_hot | met |
+| trim_zero_c1 (own) | trim.trim_zero_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0113876 step at ff_hot | met |
+| trim_bottom_c15 (own) | trim.trim_bottom_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.00256491 step at ss_cold | met |
+| trim_bottom_c2 (own) | trim.trim_bottom_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.024893 step at ff_hot | met |
+| trim_bottom_c1 (own) | trim.trim_bottom_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0208388 step at tt | met |
+| trim_half (own) | trim.trim_half_step | tt, ss_cold, ff_hot | schematic | 0.4 to 0.6 step | 0.538951 step at ss_cold | met |
+| droop_code1 (own) | memory.droop_pct | tt, ss_cold, ff_hot, temp 70, code 1 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.121284 % at ff_hot code=1 temp=70 | met |
+| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.025 % | 0.00772676 % at tt | met |
 | vstim_ok_trip (own) | vstim_ok.trip_up_v | tt, ss_cold, ff_hot | schematic | 3.9 to 4.45 V | 4.337478 V at ss_cold | met |
 | sequencer (own) | sequencer.failures | tt | RTL | <= 0 | 0 at tt | met |
 | bias_standby (own) | bias_op.standby_ua | tt, ss_cold, ff_hot | schematic | <= 20 uA | 17.9662 uA at ff_hot | met |
-| dac_dnl (own) | dac_codes.dnl_max_lsb | tt, ss_cold, ff_hot | schematic | <= 0.5 LSB | 0.0284512 LSB at ff_hot | met |
+| dac_dnl (own) | dac_codes.dnl_max_lsb | tt, ss_cold, ff_hot | schematic | <= 0.5 LSB | 0.0976966 LSB at ss_cold | met |
 | dac_monotonic (own) | dac_codes.monotonic | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
-| source_rout (own) | source_out.rout_c15_27_mohm | tt, ss_cold, ff_hot | schematic | >= 2 MOhm | 3.50724 MOhm at ff_hot | met |
-| source_settle (own) | source_on.settle_c1_us | tt, ss_cold, ff_hot | schematic | <= 5 us | 2.695 us at ss_cold | met |
+| source_rout (own) | source_out.rout_c15_27_mohm | tt, ss_cold, ff_hot | schematic | >= 2 MOhm | 7.26785 MOhm at ss_cold | met |
+| source_settle (own) | source_on.settle_c1_us | tt, ss_cold, ff_hot | schematic | <= 5 us | 4.615 us at ss_cold | met |
+| source_ratio_c1 (own) | source_out.src_ratio_c1_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.183015 % at tt | met |
+| source_ratio_c2 (own) | source_out.src_ratio_c2_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.174909 % at ff_hot | met |
+| source_ratio_c15 (own) | source_out.src_ratio_c15_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.0442095 % at ff_hot | met |
 | comparator_decides (own) | comparator_res.cmp_ok | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
+| comparator_resolves (own) | comparator_trial.cmp_res_na | tt, ss_cold, ff_hot | schematic | <= 31.25 nA | 7.8125 nA at tt | met |
+| comparator_resolves_mismatch (own) | comparator_trial.cmp_res_na | tt, 10 mismatch samples | schematic | <= 31.25 nA | 31.25 nA at tt sample 7 | met |
 | make_before_break_cathodic (own) | outsw_timing.mbb_sk_ns | tt, ss_cold, ff_hot | schematic | >= 1 ns | 4.927 ns at ff_hot | met |
 | make_before_break_anodic (own) | outsw_timing.mbb_sa_ns | tt, ss_cold, ff_hot | schematic | >= 1 ns | 4.1596 ns at ff_hot | met |
 | lshift_power_up (own) | lshift_timing.out1_pu | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 0.04356561 V at ss_cold | met |
@@ -99,10 +123,17 @@ others are the locked rows of the specification.
 | lshift_power_up_rail (own) | lshift_timing.out2_pu | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 0.001170825 V at ss_cold | met |
 | lshift_thin_stress (own) | lshift_timing.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 1.985431 V at ff_hot | pending |
 
+The drawn memory core passes its own sign-off (`signoff run signoff/memcell.toml`, SIGNOFF
+PASS in the same CI run): no DRC error in the kit's KLayout deck or in Magic's rules, an
+LVS match, 5787 um2 (89.1 by 65.1 um) and 452 fF of extracted wiring capacitance, and a
+held-current step of -0.30% to -0.51% over the corners (row hold_step, limit 1%).
+
+![Layout of the memory core](doc/memcell_layout.png)
+
 Only what `signoff` signs off counts: see the next section. The channel itself at
 typical (`make channel`) gives the waveform below.
 
-![ELEC current and node X, channel_750 at tt, schematic](doc/channel_750_tt.png)
+![ELEC current and node X, channel_750 at tt, memcell extracted](doc/channel_750_tt.png)
 
 ## Sign-off
 
@@ -166,8 +197,9 @@ chip, so it follows VSTIM by construction, and a well switch for the anodic devi
 also need a gate drive that works without VSTIM. The channel benches ramp VRET with
 VSTIM and print the net electrode charge and peak current from the first supply edge to
 the reset release (rows powerup_charge_750 and powerup_charge_slow, the second with a
-1 ms VSTIM ramp). What remains is a spike of about 65 uA for a few nanoseconds while VDD
-comes up, as the switch gates settle; it carries well under 1 pC.
+1 ms VSTIM ramp): -0.0002 to -0.0003 nC at every corner. What remains is a spike of 13
+to 135 uA for a few nanoseconds while VDD comes up, as the switch gates settle, which
+carries well under 1 pC.
 
 ## How it works
 
