@@ -83,11 +83,11 @@ Vt_k t_k XN dc 0 ac 0
 It_k 0 t_k dc 0 ac 0
 Xpcore D GC GF1 GF2 IBMEM VDD VSS memcell
 Xpcoarse XN GC MC coarse lead COARSEI VSS memcell_coarse
-Xpbufc GC MC MC on ONB IBMEM VBP VDD VSS memcell_buffer
+Xpbufc GC MC MC IBMEM VBP VDD VSS memcell_buffer
 Xpfine t_x XS OA OB M1 M2 GF1 GF2 FINEI VSS memcell_fine
 Xpota XS OA OB frst IBMEM VBP VDD VSS memcell_ota
-Xpbuf1 GF1 M1 M1 on ONB IBMEM VBP VDD VSS memcell_buffer
-Xpbuf2 GF2 M2 M2 on ONB IBMEM VBP VDD VSS memcell_buffer
+Xpbuf1 GF1 M1 M1 IBMEM VBP VDD VSS memcell_buffer
+Xpbuf2 GF2 M2 M2 IBMEM VBP VDD VSS memcell_buffer
 Vt_x t_x XN dc 0 ac 0
 It_x 0 t_x dc 0 ac 0
 Cw_d D VSS 40f
@@ -104,7 +104,7 @@ VGC GCH 0 0.7
 
 * a leakage buffer on its own, input at a stored level
 VBIN BIN VSS 0.7
-Xpbuf BIN t_b BOUT on ONB IBMEM VBP VDD VSS memcell_buffer
+Xpbuf BIN t_b BOUT IBMEM VBP VDD VSS memcell_buffer
 Vt_b t_b BOUT dc 0 ac 0
 It_b 0 t_b dc 0 ac 0
 

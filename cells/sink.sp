@@ -11,13 +11,13 @@ Xcore D GC GF1 GF2 IB VDD VSS memcell
 
 * coarse loop
 Xcoarse X GC MC COARSE LEAD COARSEI VSS memcell_coarse
-Xbufc GC MC MC ON ONB IB VBP VDD VSS memcell_buffer
+Xbufc GC MC MC IB VBP VDD VSS memcell_buffer
 
 * fine loop
 Xfine X XS OA OB M1 M2 GF1 GF2 FINEI VSS memcell_fine
 Xota XS OA OB FRST IB VBP VDD VSS memcell_ota
-Xbuf1 GF1 M1 M1 ON ONB IB VBP VDD VSS memcell_buffer
-Xbuf2 GF2 M2 M2 ON ONB IB VBP VDD VSS memcell_buffer
+Xbuf1 GF1 M1 M1 IB VBP VDD VSS memcell_buffer
+Xbuf2 GF2 M2 M2 IB VBP VDD VSS memcell_buffer
 
 * wire
 Cw_d D VSS 40f ; wire
