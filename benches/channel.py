@@ -21,6 +21,9 @@ RESET_RELEASE = VSTIM_RAMP + VDD_RAMP
 # edges to leave reset, one more to start, and six ticks of settling, so with the
 # release at 15 us calibration tick 0 falls on 52.5 us.
 CAL_START = 52.5e-6
+# vstim_ok settles as VDD comes up, and the sequencer counts its wait from the later of
+# the reset release and vstim_ok, so calibration may start a tick either side of plan.
+CAL_LATE = 1
 STROBE_TICKS = [7, 9, 11, 13, 15]
 CAL_TICKS = 16
 SHORTING_TICK = 49
@@ -32,10 +35,8 @@ LEAF_FILES = "cells/{}.sp"
 
 def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_only=False):
     bits = [(code >> k) & 1 for k in range(4)]
-    interval = CAL_START + CAL_TICKS * TICK
     reset = vstim_ramp + VDD_RAMP
-    stop = reset if power_up_only else interval + END_TICK * TICK
-    strobes = [CAL_START + tick * TICK for tick in STROBE_TICKS]
+    stop = reset if power_up_only else CAL_START + (CAL_LATE + CAL_TICKS + END_TICK) * TICK
     lines = [
         f"* channel bench, code {code}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -43,8 +44,11 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_onl
         f".include {root}/cells/sink.sp",
         f".include {root}/cells/channel_core.sp",
         f".include {root}/cells/channel.sp",
-        # ngspice lowercases the path in sim_args, so the logic is linked into the run folder
-        '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"]',
+        # ngspice lowercases the path in sim_args, so the logic is linked into the run folder.
+        # The logic's outputs change 50 ns after its clock: with the default 1 ns, a time
+        # step rejected in the switching that follows could hand Icarus the same clock edge
+        # twice, and calibration skipped a tick.
+        '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"] delay=50n',
         "",
         "* supplies: VSTIM first with the return bias following it, then VDD, reset",
         "* released at the end of the VDD ramp",
@@ -88,14 +92,19 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_onl
         ".control",
         "set num_threads=1",
     ]
-    strobes = [] if power_up_only else strobes
-    for strobe in strobes:
-        lines.append(f"stop when time = {strobe + READ_DELAY:.6g}")
+    # The first COARSE edge is calibration tick 0; each trial is read after its strobe
+    if not power_up_only:
+        lines.append(f"stop when v(xchan.coarse) > {vdd / 2}")
     lines.append("run")
+    if not power_up_only:
+        lines += ["let cal_start = time[length(time) - 1]", 'echo "cal_start = $&cal_start"', "delete all"]
+        for tick in STROBE_TICKS:
+            lines += [f"let stop_at = cal_start + {tick * TICK + READ_DELAY:.6g}", "stop when time = $&stop_at"]
+        lines.append("resume")
     # offset binary: the trial sets one bit, the decision keeps it or clears it
     pins = {4: ("vtrim4", 0.0, vdd), 3: ("vtrim3", vdd, 0.0), 2: ("vtrim2", vdd, 0.0),
             1: ("vtrim1", vdd, 0.0), 0: ("vtrim0", vdd, 0.0)}
-    for k, bit in enumerate(range(4, -1, -1) if strobes else []):
+    for k, bit in enumerate(range(4, -1, -1) if not power_up_only else []):
         source, keep, clear = pins[bit]
         lines += [
             "let cmp_now = v(xchan.cmp_b)",
@@ -198,13 +207,16 @@ def main():
         if keep:
             offset_code |= 1 << (4 - k)
 
-    interval = CAL_START + CAL_TICKS * TICK
+    cal_start = float(printed["cal_start"])
+    if abs(cal_start - CAL_START) > (CAL_LATE + 0.1) * TICK:
+        sys.exit(f"calibration started at {cal_start * 1e6:.2f} us, planned {CAL_START * 1e6:.2f} us")
+    interval = cal_start + CAL_TICKS * TICK
     if t[-1] < interval + (END_TICK - 0.01) * TICK:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
 
     # the search stopped where the sequencer strobed
     strobe_edges = measure.crossings(t, v_strobe, vdd / 2, +1)
-    planned = np.array([CAL_START + tick * TICK for tick in STROBE_TICKS])
+    planned = np.array([cal_start + tick * TICK for tick in STROBE_TICKS])
     if len(strobe_edges) < 5 or np.max(np.abs(strobe_edges[:5] - planned)) > 0.5e-6:
         sys.exit(f"strobes at {strobe_edges} us, planned {planned}")
     done_edges = measure.crossings(t, v_done, vdd / 2, +1)

@@ -41,3 +41,13 @@ trial that lands within the numerical difference of the threshold has a residual
 half a step either way, and the rounding search then keeps either neighbour, so such a
 flip cannot move the mismatch by more than the half step that the search already allows.
 The pending row on the channel's tolerance is therefore dropped.
+
+The co-simulation's weakness showed again after a small circuit change (capacitors on the
+leakage buffers' tails): in channel_100 at tt the sequencer went from tick 3 to tick 5
+of calibration in one clock period, with a clean clock at the logic's input bridge, so
+every strobe came a tick early and the bench stopped. The logic's outputs had changed
+1 ns after each clock edge, right where the analog switching makes ngspice reject and
+redo steps. With the d_cosim output delay set to 50 ns, the switching starts well after
+the clock edge has been taken, and the run keeps its plan. The channel bench also finds
+calibration tick 0 from the first COARSE edge instead of assuming it, because vstim_ok
+settles with VDD and can move the start by one tick either way.
