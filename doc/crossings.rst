@@ -60,8 +60,9 @@ standby_power). Those verdicts are shown as printed and are not counted as misse
 Misses
 ------
 
-The last full run (make crossings, at the circuits of this revision, schematic view, no
-mismatch samples) missed two of the project's own rows and none of the specification's:
+The runs recorded below (make crossings, schematic view, no mismatch samples; memory,
+loops, outz and channel_750 run again after the last change to the memory's buffers)
+missed two of the project's own rows and none of the specification's:
 
 .. list-table::
    :header-rows: 1
@@ -79,20 +80,20 @@ mismatch samples) missed two of the project's own rows and none of the specifica
    * - thin_stress_750
      - channel_750
      - ff_hot_rc_high
-     - 2.0776 V
+     - 2.0694 V
      - at most 1.98 V
 
 Both are the overshoot of the kit's buffers on logic edges with VDD at 1.98 V, the case
-that already misses at ff_hot and stands in signoff/pending. The crossing adds 23 mV to
-the channel's figure.
+that already misses at ff_hot and stands in signoff/pending. The crossing changes the
+channel's figure by less than 1 mV.
 
 At the three crossings the channel's amplitude (886.1, 845.6 and 641.1 uA) is outside the
 727.5 to 772.5 uA of amplitude_typical, a row that the specification holds at tt alone;
 it is inside the 600 to 900 uA of row amplitude. standby_power, also a tt row, is met
-(27.8 to 31.3 uW against 60 uW). The channel's mismatch is +0.048%, +0.048% and +0.020%.
+(27.8 to 31.3 uW against 60 uW). The channel's mismatch is +0.049%, +0.048% and +0.021%.
 
 The 890 uA case of design-review finding 8 runs through the whole channel at
-ss_cold_rc_low: 886.1 uA, mismatch +0.048%, and ELEC down to 0.926 V in outz, against the
+ss_cold_rc_low: 886.1 uA, mismatch +0.049%, and ELEC down to 0.926 V in outz, against the
 0.9 V end of the electrode range. The comparator bench, which first fed a fixed 5 uA,
 now takes its bias from the bias cell as the channel does (6.03 uA there) and decides
 every trial. Some figures are met but close: the fine loop settles in 6.2 us at

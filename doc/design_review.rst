@@ -72,7 +72,7 @@ to 19 they come from the CI run with the memory core extracted.
        outside the range the headroom budget assumed.
      - degrades margin at a required crossing
      - Headroom budgeted at 890 uA; ELEC range widened.
-     - channel_750 at the crossing of ss devices with low resistors and capacitors (0 C, 1.62 V, 4.5 V): 886 uA, ELEC down to 0.926 V, mismatch -0.156% (crossing runs, schematic); the loops bench holds its regulation margin at 890 uA (0.408 V, ss_cold)
+     - channel_750 at the crossing of ss devices with low resistors and capacitors (0 C, 1.62 V, 4.5 V): 886 uA, ELEC down to 0.926 V, mismatch +0.049% (crossing runs, memory core schematic there); the loops bench holds its regulation margin at 890 uA (0.408 V, ss_cold)
    * - 9
      - Nothing equalises C_f1 and C_f2 before coarse sampling, so the coarse memory samples
        the source minus the previous fine correction and the fine pair saturates after a
@@ -202,7 +202,7 @@ project. Three faults came out; none failed a row at the time.
      - an unchecked loop state
      - The state is probed and held to a floor of its own; the sequencer testbench checks
        that LEAD is never closed while COARSE is open, a restart included.
-     - rows coarse_stability_lead_open (loops bench, 890 uA: 31 degrees at ss_cold) and
+     - rows coarse_stability_lead_open (loops bench, 890 uA: 30 degrees at ss_cold) and
        sequencer
 
 The cases that held: LEAD only ever high while COARSE is high, after reset, across a VSTIM

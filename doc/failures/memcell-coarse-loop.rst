@@ -29,5 +29,5 @@ The isolation device and the outer thin switch are wider (their charge lands on 
 on MC, which the buffer restores), and the inner switch stays at 2 um. With the lead
 switch later narrowed to 16 um (its floating node leaks onto GC), the coarse loop has
 53 degrees at ss_cold and 890 uA and more elsewhere (loops bench, CI), the memory
-bench's untrimmed error spreads by 0.0077% at most over three samplings, and the droop at
+bench's untrimmed error spreads by 0.0075% at most over three samplings, and the droop at
 70 C is -0.072% at code 15 and -0.121% at code 1, inside its limit of 0.2%.

@@ -17,8 +17,9 @@ instead of 1.8 us, of the 7.5 us that it has (memory bench, tt, ten samples).
 
 The second is the kit's buffer sky130_fd_sc_hd__buf_2. Its output overshoots the rail on
 every edge, for well under a nanosecond, by 5 mV with 50 fF of load (lshift_timing) and
-by up to 75 mV where it drives the logic's input bridge (channel, input buffer of CLK:
-2.055 V from output to internal node across the output NMOS). One attempt was made on
+by up to 90 mV where it drives the logic's input bridge (channel, input buffers of the
+TRIM pins and of CLK: 2.069 V and 2.055 V from output to internal node across the output
+NMOS). One attempt was made on
 it: an estimated wire and pin load of 20 fF on every net from an input buffer to the
 logic. The overshoot stayed (2.081 V, now at the TRIM0 buffer), and
 the co-simulated sequencer stopped strobing, so the change was taken back.

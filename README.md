@@ -50,22 +50,22 @@ specification.
 
 | Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
 |---|---|---|---|---|---|---|
-| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.0513 % at ss_cold | met |
-| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10537 % at tt | met |
-| droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0722108 % at tt temp=70 | met |
-| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0733376 % at tt temp=70 sample 6 | met |
-| trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0511609 % at ff_hot | met |
-| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.056024 % at tt sample 10 | met |
+| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05122 % at ss_cold | met |
+| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10538 % at tt | met |
+| droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0722125 % at tt temp=70 | met |
+| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0733484 % at tt temp=70 sample 5 | met |
+| trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0498412 % at ff_hot | met |
+| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.0574605 % at tt sample 8 | met |
 | source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.047055 % at ff_hot vstim=4.5 | met |
-| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0421457 % at ss_cold vstim=4.5 | met |
+| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.04166 % at ss_cold vstim=4.5 | met |
 | amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 749.584 uA at tt | met |
 | amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 854.825 uA at ff_hot | met |
 | cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | not measured | pending |
-| standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 28.991 uW at tt | met |
+| standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 28.993 uW at tt | met |
 | bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 82.98 deg at ff_hot | met |
-| fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 89.07 deg at ss_cold | met |
-| cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 75.74 deg at ff_hot | met |
-| buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 79.57 deg at ff_hot | met |
+| fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 89.01 deg at ss_cold | met |
+| cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 75.72 deg at ff_hot | met |
+| buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 80.2 deg at ff_hot | met |
 | bias_startup | startup.settle_us | tt, ss_cold, ff_hot | schematic | <= 50 us | 0.374 us at ss_cold | met |
 | model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | not measured | pending |
 | model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | not run | stretch, not judged |
@@ -77,15 +77,15 @@ specification.
 | flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | not measured | pending |
 | flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
 | flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
-| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0886 V at ff_hot | pending |
-| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
+| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0693 V at ff_hot | pending |
+| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0685 V at ff_hot | pending |
 | powerup_charge_750 (own) | channel_750.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00028 nC at ss_cold | met |
 | powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00032 nC at ff_hot | met |
-| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.36 ns at ff_hot | met |
-| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.56 ns at tt | met |
+| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.71 ns at ff_hot | met |
+| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.63 ns at ff_hot | met |
 | regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 0.2 V | 0.40836 V at ss_cold | met |
-| coarse_stability (own) | loops.coarse_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 53.35 deg at ss_cold | met |
-| coarse_stability_lead_open (own) | loops.coarse_nolead_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 20 deg | 31.04 deg at ss_cold | met |
+| coarse_stability (own) | loops.coarse_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 53.26 deg at ss_cold | met |
+| coarse_stability_lead_open (own) | loops.coarse_nolead_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 20 deg | 30.06 deg at ss_cold | met |
 | trim_dnl (own) | trim.trim_dnl_step | tt, ss_cold, ff_hot | schematic | <= 0.5 step | 0.00127667 step at ff_hot | met |
 | trim_dnl_mismatch (own) | trim.trim_dnl_step | tt, 10 mismatch samples | schematic | <= 0.5 step | 0.184136 step at tt sample 10 | met |
 | trim_monotonic (own) | trim.trim_monotonic | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
@@ -100,8 +100,8 @@ specification.
 | trim_bottom_c2 (own) | trim.trim_bottom_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.024893 step at ff_hot | met |
 | trim_bottom_c1 (own) | trim.trim_bottom_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0208388 step at tt | met |
 | trim_half (own) | trim.trim_half_step | tt, ss_cold, ff_hot | schematic | 0.4 to 0.6 step | 0.538951 step at ss_cold | met |
-| droop_code1 (own) | memory.droop_pct | tt, ss_cold, ff_hot, temp 70, code 1 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.121284 % at ff_hot code=1 temp=70 | met |
-| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.025 % | 0.00772676 % at tt | met |
+| droop_code1 (own) | memory.droop_pct | tt, ss_cold, ff_hot, temp 70, code 1 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.121291 % at ff_hot code=1 temp=70 | met |
+| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.025 % | 0.00747093 % at tt | met |
 | vstim_ok_trip (own) | vstim_ok.trip_up_v | tt, ss_cold, ff_hot | schematic | 3.9 to 4.45 V | 4.337478 V at ss_cold | met |
 | sequencer (own) | sequencer.failures | tt | RTL | <= 0 | 0 at tt | met |
 | bias_standby (own) | bias_op.standby_ua | tt, ss_cold, ff_hot | schematic | <= 20 uA | 17.9662 uA at ff_hot | met |
