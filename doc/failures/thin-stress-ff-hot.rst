@@ -19,10 +19,17 @@ The second is the kit's buffer sky130_fd_sc_hd__buf_2. Its output overshoots the
 every edge, for well under a nanosecond, by 5 mV with 50 fF of load (lshift_timing) and
 by up to 90 mV where it drives the logic's input bridge (channel, input buffers of the
 TRIM pins and of CLK: 2.069 V and 2.055 V from output to internal node across the output
-NMOS). One attempt was made on
-it: an estimated wire and pin load of 20 fF on every net from an input buffer to the
-logic. The overshoot stayed (2.081 V, now at the TRIM0 buffer), and
-the co-simulated sequencer stopped strobing, so the change was taken back.
+NMOS). Three attempts were made on it, each in channel_750 at ff_hot:
+
+1. An estimated wire and pin load of 20 fF on every net from an input buffer to the
+   logic. The overshoot stayed (2.081 V, now at the TRIM0 buffer), and the co-simulated
+   sequencer stopped strobing, so the change was taken back.
+2. The smaller sky130_fd_sc_hd__buf_1 on every input. The figure stayed at 2.069 V, now
+   from gate to source of a TRIM input buffer: the buffer's own kick reaches its input
+   pin through the bench's 1 kOhm source.
+3. A res_high_po of 2 kOhm and a 0.2 pF MIM capacitor in front of every input buffer
+   except the comparator's and vstim_ok's. The pins no longer show the kick, but the CLK
+   buffer's output stage still reaches 2.052 V from output to internal node.
 
 The kit cell cannot be changed, and the kit buffers are where the logic meets the analog
 core by design, so this part of the row stays open in signoff/pending with its figure.
