@@ -16,7 +16,6 @@ TICK = 5e-6
 VRET = 2.7
 VSTIM_RAMP = 5e-6
 VDD_RAMP = 10e-6
-RESET_RELEASE = VSTIM_RAMP + VDD_RAMP
 # Clock rises at 2.5 us + n ticks. From the reset release the sequencer needs two
 # edges to leave reset, one more to start, and six ticks of settling, so with the
 # release at 15 us calibration tick 0 falls on 52.5 us.
@@ -207,6 +206,8 @@ def main():
         if keep:
             offset_code |= 1 << (4 - k)
 
+    if "cal_start" not in printed:
+        sys.exit("COARSE never rose: calibration did not start")
     cal_start = float(printed["cal_start"])
     if abs(cal_start - CAL_START) > (CAL_LATE + 0.1) * TICK:
         sys.exit(f"calibration started at {cal_start * 1e6:.2f} us, planned {CAL_START * 1e6:.2f} us")

@@ -154,8 +154,8 @@ they did not see.
      - rows trim_dnl_mismatch (DNL 0.18 step worst of 10, tt), trim_monotonic_mismatch and
        comparator_resolves_mismatch (every sample resolves 31 nA, the worst just so)
    * - 16
-     - The review table named RUN1 to RUN11 and the README showed RESULTS_TABLE and a
-       missing plot.
+     - The review table named placeholders instead of its covering runs, and the README
+       showed a placeholder instead of its results table, and a plot that was missing.
      - the record claimed coverage that it did not show
      - Both tables written from the CI run; this table names its rows and pending keys.
      - README results table and this table
