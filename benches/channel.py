@@ -29,7 +29,6 @@ SHORTING_TICK = 49
 END_TICK = 61
 STANDBY_TICKS = (52, 60)
 READ_DELAY = 1e-6
-LEAF_FILES = "cells/{}.sp"
 
 
 def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_only=False):
@@ -129,7 +128,7 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_onl
     return "\n".join(lines) + "\n"
 
 
-def thin_pairs(root, leaf_cells):
+def thin_pairs(root):
     files = [Path(os.environ["SIGNOFF_NETLIST"])] + [root / f"cells/{name}.sp" for name in ("sink", "channel_core", "channel")]
     subckts = netlist.read_subckts(files)
     top_nets = ["vdd", "0", "vstim", "vref", "vret", "elec", "clk", "rst", "en", "code0", "code1",
@@ -159,7 +158,7 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    nodes, pairs = thin_pairs(root, None)
+    nodes, pairs = thin_pairs(root)
     (work / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     logic = root / "build/rtl/stim_ctrl"
