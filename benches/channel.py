@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Channel bench: power-up, a binary search of the trim on the comparator, one interval."""
+"""Channel bench: power-up, the on-chip trim search, one interval."""
 import argparse
 import os
 import re
@@ -28,13 +28,29 @@ CAL_TICKS = 16
 SHORTING_TICK = 49
 END_TICK = 61
 STANDBY_TICKS = (52, 60)
-READ_DELAY = 1e-6
 
 
-def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_only=False):
+def supply_times(vstim_ramp, vstim_delay):
+    """Reset release, and start and end of the VSTIM ramp.
+
+    Normally VSTIM comes first and VDD follows; with a VSTIM delay, VDD comes first and
+    VSTIM follows that long after the reset release.
+    """
+    if vstim_delay is None:
+        return vstim_ramp + VDD_RAMP, 0.0, vstim_ramp
+    reset = VDD_RAMP
+    return reset, reset + vstim_delay, reset + vstim_delay + vstim_ramp
+
+
+def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=None, power_up_only=False):
     bits = [(code >> k) & 1 for k in range(4)]
-    reset = vstim_ramp + VDD_RAMP
-    stop = reset if power_up_only else CAL_START + (CAL_LATE + CAL_TICKS + END_TICK) * TICK
+    reset, vstim_start, vstim_end = supply_times(vstim_ramp, vstim_delay)
+    cal_start = CAL_START if vstim_delay is None else vstim_end + CAL_START - reset
+    stop = reset if power_up_only else cal_start + (CAL_LATE + CAL_TICKS + END_TICK) * TICK
+    if vstim_delay is None:
+        vdd_source = f"Vvdd vdd 0 pwl(0 0 {vstim_end:.6g} 0 {reset:.6g} {{vdd}})"
+    else:
+        vdd_source = f"Vvdd vdd 0 pwl(0 0 {reset:.6g} {{vdd}})"
     lines = [
         f"* channel bench, code {code}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -48,11 +64,10 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_onl
         # twice, and calibration skipped a tick.
         '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"] delay=50n',
         "",
-        "* supplies: VSTIM first with the return bias following it, then VDD, reset",
-        "* released at the end of the VDD ramp",
-        f"Vstim vstim 0 pwl(0 0 {vstim_ramp:.6g} {{vstim}})",
-        f"Vret vret 0 pwl(0 0 {vstim_ramp:.6g} {VRET})",
-        f"Vvdd vdd 0 pwl(0 0 {vstim_ramp:.6g} 0 {reset:.6g} {{vdd}})",
+        "* supplies, with the return bias following VSTIM",
+        f"Vstim vstim 0 pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {{vstim}})",
+        f"Vret vret 0 pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {VRET})",
+        vdd_source,
         "Vref_src vref_src 0 1.0",
         "Rref vref_src vref 1k",
         "",
@@ -72,16 +87,16 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_onl
     ]
     for k, bit in enumerate(bits):
         lines += [f"Vcode{k} code{k}_s 0 {vdd * bit}", f"Rcode{k} code{k}_s code{k} 100"]
-    for k in range(5):
-        lines += [f"Vtrim{k} trim{k}_s 0 0", f"Rtrim{k} trim{k}_s trim{k} 1k", f"Ctrim{k} trim{k} 0 1p"]
+    waves = ["i(velec)", "i(vvdd)", "v(vdd)", "v(elec)", "v(xchan.xcore.x)", "v(xchan.strobe)",
+             "v(cal_done)", "v(cal_fault)", "v(xchan.coarse)", "v(vstim)"]
+    waves += [f"v(xchan.t{k})" for k in range(5)]
     lines += [
         "",
-        "Xchan vdd 0 vstim vref vret elec clk rst en code0 code1 code2 code3",
-        "+ trim0 trim1 trim2 trim3 trim4 cal_done cal_fault channel",
+        "Xchan vdd 0 vstim vref vret elec clk rst en code0 code1 code2 code3 cal_done cal_fault channel",
         "Ccal_done cal_done 0 100f",
         "Ccal_fault cal_fault 0 100f",
         "",
-        ".save time i(velec) i(vvdd) v(vdd) v(elec) v(xchan.xcore.x) v(xchan.strobe) v(xchan.cmp_b) v(cal_done) v(cal_fault)",
+        ".save time " + " ".join(waves),
     ]
     for start in range(0, len(nodes), 20):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 20]))
@@ -89,35 +104,8 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, power_up_onl
         f".tran 20n {stop:.6g} 0 200n",
         ".control",
         "set num_threads=1",
-    ]
-    # The first COARSE edge is calibration tick 0; each trial is read after its strobe
-    if not power_up_only:
-        lines.append(f"stop when v(xchan.coarse) > {vdd / 2}")
-    lines.append("run")
-    if not power_up_only:
-        lines += ["let cal_start = time[length(time) - 1]", 'echo "cal_start = $&cal_start"', "delete all"]
-        for tick in STROBE_TICKS:
-            lines += [f"let stop_at = cal_start + {tick * TICK + READ_DELAY:.6g}", "stop when time = $&stop_at"]
-        lines.append("resume")
-    # offset binary: the trial sets one bit, the decision keeps it or clears it
-    pins = {4: ("vtrim4", 0.0, vdd), 3: ("vtrim3", vdd, 0.0), 2: ("vtrim2", vdd, 0.0),
-            1: ("vtrim1", vdd, 0.0), 0: ("vtrim0", vdd, 0.0)}
-    for k, bit in enumerate(range(4, -1, -1) if not power_up_only else []):
-        source, keep, clear = pins[bit]
-        lines += [
-            "let cmp_now = v(xchan.cmp_b)",
-            "let cmp_last = cmp_now[length(cmp_now) - 1]",
-            f'echo "decision{k} = $&cmp_last"',
-            f"if cmp_last < {vdd / 2}",
-            f"  alter {source} dc = {clear}",
-            "end",
-        ]
-        if bit > 0:
-            next_source, next_keep, _ = pins[bit - 1]
-            lines.append(f"alter {next_source} dc = {next_keep}")
-        lines.append("resume")
-    lines += [
-        "wrdata wave.txt i(velec) i(vvdd) v(vdd) v(elec) v(xchan.xcore.x) v(xchan.strobe) v(cal_done) v(cal_fault)",
+        "run",
+        "wrdata wave.txt " + " ".join(waves),
     ]
     for index, (a, b, _) in enumerate(pairs):
         va = "0" if a == "0" else f"v({a})"
@@ -132,7 +120,7 @@ def thin_pairs(root):
     files = [Path(os.environ["SIGNOFF_NETLIST"])] + [root / f"cells/{name}.sp" for name in ("sink", "channel_core", "channel")]
     subckts = netlist.read_subckts(files)
     top_nets = ["vdd", "0", "vstim", "vref", "vret", "elec", "clk", "rst", "en", "code0", "code1",
-                "code2", "code3", "trim0", "trim1", "trim2", "trim3", "trim4", "cal_done", "cal_fault"]
+                "code2", "code3", "cal_done", "cal_fault"]
     devices = netlist.thin_devices(subckts, "channel", top_nets, "xchan")
     if not devices:
         raise netlist.NetlistError("no thin-oxide device found")
@@ -152,6 +140,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--vstim-ramp", type=float, default=VSTIM_RAMP, help="VSTIM rise time in s")
+    parser.add_argument("--vstim-delay", type=float, help="VDD first, VSTIM this long after the reset release, in s")
     parser.add_argument("--power-up-only", action="store_true", help="stop at the reset release")
     args = parser.parse_args()
     root = Path.cwd()
@@ -168,7 +157,8 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(logic)
     deck = work / "channel.sp"
-    deck.write_text(deck_text(root, args.code, vdd, nodes, pairs, args.vstim_ramp, args.power_up_only))
+    deck.write_text(deck_text(root, args.code, vdd, nodes, pairs, args.vstim_ramp, args.vstim_delay,
+                              args.power_up_only))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "channel.log").write_text(run.stdout + run.stderr)
     # The Icarus shim cannot step back when ngspice rejects a time step just after a
@@ -185,10 +175,12 @@ def main():
     printed = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
     stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))}
     stress_where, stress = measure.worst(stresses, "max")
-    t, (i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault) = read_columns(work / "wave.txt", 8)
+    t, columns = read_columns(work / "wave.txt", 15)
+    i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault, v_coarse, v_vstim = columns[:10]
+    v_trim = columns[10:]
 
     # electrode from the first supply edge to the reset release
-    reset = args.vstim_ramp + VDD_RAMP
+    reset, _, vstim_end = supply_times(args.vstim_ramp, args.vstim_delay)
     if t[-1] < reset - 1e-9:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us, before the reset release")
     before = t <= reset
@@ -199,22 +191,21 @@ def main():
     if args.power_up_only:
         return
 
-    decisions = [float(printed[f"decision{k}"]) > vdd / 2 for k in range(5)]
-    offset_code = 0
-    for k, keep in enumerate(decisions):
-        if keep:
-            offset_code |= 1 << (4 - k)
-
-    if "cal_start" not in printed:
+    # calibration tick 0 is the first COARSE edge
+    coarse_edges = measure.crossings(t, v_coarse, vdd / 2, +1)
+    if len(coarse_edges) == 0:
         sys.exit("COARSE never rose: calibration did not start")
-    cal_start = float(printed["cal_start"])
-    if abs(cal_start - CAL_START) > (CAL_LATE + 0.1) * TICK:
-        sys.exit(f"calibration started at {cal_start * 1e6:.2f} us, planned {CAL_START * 1e6:.2f} us")
+    cal_start = coarse_edges[0]
+    if args.vstim_delay is None:
+        if abs(cal_start - CAL_START) > (CAL_LATE + 0.1) * TICK:
+            sys.exit(f"calibration started at {cal_start * 1e6:.2f} us, planned {CAL_START * 1e6:.2f} us")
+    else:
+        print(f"cal_after_vstim_us = {(cal_start - vstim_end) * 1e6:.3f}")
     interval = cal_start + CAL_TICKS * TICK
     if t[-1] < interval + (END_TICK - 0.01) * TICK:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
 
-    # the search stopped where the sequencer strobed
+    # the search strobed where the sequencer plans it and finished once
     strobe_edges = measure.crossings(t, v_strobe, vdd / 2, +1)
     planned = np.array([cal_start + tick * TICK for tick in STROBE_TICKS])
     if len(strobe_edges) < 5 or np.max(np.abs(strobe_edges[:5] - planned)) > 0.5e-6:
@@ -222,6 +213,13 @@ def main():
     done_edges = measure.crossings(t, v_done, vdd / 2, +1)
     if len(done_edges) != 1:
         sys.exit("CAL_DONE did not rise once")
+    trim_bits = [int(v[-1] > vdd / 2) for v in v_trim]
+    trim_found = sum(bit << k for k, bit in enumerate(trim_bits)) - 32 * trim_bits[4]
+    print(f"cal_time_us = {(done_edges[0] - reset) * 1e6:.3f}")
+    print(f"trim_found = {trim_found}")
+    print(f"cal_fault = {int(v_fault[-1] > vdd / 2)}")
+    if v_fault[-1] > vdd / 2:
+        sys.exit(f"the search ended on trim {trim_found}: CAL_FAULT blocks the interval")
 
     pulse = t >= interval
     balance = measure.charge_balance(t[pulse], i_elec[pulse])
@@ -235,8 +233,6 @@ def main():
     print(f"width_anod_us = {balance['width_anod'] * 1e6:.5f}")
     print(f"width_diff_ns = {(balance['width_cath'] - balance['width_anod']) * 1e9:.2f}")
     print(f"standby_uw = {standby * 1e6:.3f}")
-    print(f"trim_found = {offset_code - 16}")
-    print(f"cal_fault = {int(v_fault[-1] > vdd / 2)}")
     print(f"logic steps waited for ngspice (time reversal notes): {reversals}", file=sys.stderr)
 
 

@@ -1,4 +1,4 @@
-* vstim_ok: VSTIM above 4.33 V against VREF, with hysteresis
+* vstim_ok: VSTIM above 4.33 V against VREF, with hysteresis, and only while VREF is present
 .subckt vstim_ok OK VREF VSTIM VDD VSS
 
 * divider, 13 equal units plus the hysteresis piece
@@ -43,9 +43,21 @@ XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XM4 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 XM5 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the bias, 0.04 to 0.1 uA
 
-* output inverters
+* VREF present
+* With VREF absent XM2 is off and O1 reads VSTIM present at any VSTIM, so OK is also
+* gated by VREF above about 0.6 V: a long nfet on VRF against a weak pull-up.
+XMP1 Q1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull-up chain as XMB1
+XMP2 Q2 VSS Q1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP1
+XMP3 VL VSS Q2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP1
+XMV VL VRF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, trips well above zero VREF
+XMV1 VLB VL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
+XMV2 VLB VL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
+
+* output gates, OKB = not (O1 and VLB)
 XMI1 OKB O1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
-XMI2 OKB O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
+XMI5 OKB VLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, limits the crossing current
+XMI2 OKB O1 NS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ twice XMI1 wide, two in series
+XMI6 NS VLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ as XMI2
 XMI3 OK OKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the logic input
 XMI4 OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the logic input
 

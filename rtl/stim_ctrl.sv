@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
-// Sequencer of the stimulator channel. It runs every interval (sampling, cathodic,
-// gap, anodic, shorting) and every calibration (sampling, then five comparator
-// trials) on the 200 kHz tick, and calibrates again after reset, on a new code and
-// after a loss of VSTIM. CODE and EN are taken only between intervals, so a started
-// pulse always finishes; the trim comes from pins for now.
+// Sequencer and trim search of the stimulator channel. It runs every interval (sampling,
+// cathodic, gap, anodic, shorting) and every calibration (sampling, then five comparator
+// trials of a successive-approximation search on the offset-binary trim) on the 200 kHz
+// tick, and calibrates again after reset, on a new code and after a loss of VSTIM. CODE
+// and EN are taken only between intervals, so a started pulse always finishes, and a
+// search that ends on an end code raises CAL_FAULT and blocks stimulation.
 module stim_ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -15,11 +16,6 @@ module stim_ctrl (
     input  logic code3,
     input  logic cmp,
     input  logic vstim_ok,
-    input  logic trim0,
-    input  logic trim1,
-    input  logic trim2,
-    input  logic trim3,
-    input  logic trim4,
     output logic on,
     output logic sx,
     output logic sd,
@@ -38,6 +34,11 @@ module stim_ctrl (
     output logic dcode1,
     output logic dcode2,
     output logic dcode3,
+    output logic trim0,
+    output logic trim1,
+    output logic trim2,
+    output logic trim3,
+    output logic trim4,
     output logic cal_done,
     output logic cal_fault
 );
@@ -100,9 +101,7 @@ module stim_ctrl (
   logic calibrated, calibrated_next;
   logic vstim_seen, vstim_seen_next;
   logic fault, fault_next;
-  logic [4:0] trim_pins;
-
-  assign trim_pins = {trim4, trim3, trim2, trim1, trim0};
+  logic [4:0] search;  // offset binary, TRIM + 16
 
   always_comb begin
     state_next = state;
@@ -136,7 +135,7 @@ module stim_ctrl (
             if (code_sync == '0) state_next = IDLE;
           end else if (tick == 8'(CAL_TICKS - 1)) begin
             calibrated_next = 1'b1;
-            fault_next = trim_pins == 5'b10000 || trim_pins == 5'b01111;
+            fault_next = search == 5'd0 || search == 5'd31;
             state_next = IDLE;
           end
 
@@ -236,6 +235,22 @@ module stim_ctrl (
       trial_late <= drive.trial;
     end
 
+  // Search: the first trial is 16 with the half step on from tick 5; at the middle of
+  // each strobe tick the decision keeps or clears the trial bit and the next bit is set,
+  // so the trim changes while SR holds X at VRET and never during an integration.
+  // A high decision means that the sink, with the trial trim and less the half step,
+  // still draws less than the source.
+  logic [2:0] trial_bit;
+  assign trial_bit = 3'(4 - (tick - 8'd7) / 2);
+
+  always_ff @(negedge clk or negedge rst_sync)
+    if (!rst_sync) search <= 5'b10000;
+    else if (state == CAL && tick == 8'd0) search <= 5'b10000;
+    else if (state == CAL && drive.trial) begin
+      search[trial_bit] <= cmp;
+      if (trial_bit != 3'd0) search[trial_bit-1] <= 1'b1;
+    end
+
   assign on = drive.on;
   assign sx = drive.sx;
   assign sd = drive.sd;
@@ -251,6 +266,7 @@ module stim_ctrl (
   assign half = drive.half;
   assign strobe = drive.trial & ~trial_late;
   assign {dcode3, dcode2, dcode1, dcode0} = code_held;
+  assign {trim4, trim3, trim2, trim1, trim0} = search ^ 5'b10000;
   assign cal_done = calibrated;
   assign cal_fault = fault;
 

@@ -6,18 +6,24 @@ module tb_stim_ctrl;
 
   localparam real TICK = 5000.0;
 
-  logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, cmp = 1'b0, vstim_ok = 1'b1;
+  logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, vstim_ok = 1'b1;
   logic [3:0] code = 4'd0;
-  logic [4:0] trim = 5'd0;
+  logic [4:0] trim;
+  logic cmp;
   logic on, sx, sd, sk, sa, sr, ss, coarse, fine, frst, lead, trim_on, half, strobe;
   logic dcode0, dcode1, dcode2, dcode3, cal_done, cal_fault;
   int failures = 0;
 
   stim_ctrl dut (
       .clk, .rst_n, .en, .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]),
-      .cmp, .vstim_ok, .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]),
-      .trim4(trim[4]), .on, .sx, .sd, .sk, .sa, .sr, .ss, .coarse, .fine, .frst, .lead, .trim_on,
-      .half, .strobe, .dcode0, .dcode1, .dcode2, .dcode3, .cal_done, .cal_fault);
+      .cmp, .vstim_ok, .on, .sx, .sd, .sk, .sa, .sr, .ss, .coarse, .fine, .frst, .lead, .trim_on,
+      .half, .strobe, .dcode0, .dcode1, .dcode2, .dcode3, .trim0(trim[0]), .trim1(trim[1]),
+      .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]), .cal_done, .cal_fault);
+
+  // Comparator: untrimmed sink error in trim steps; high while the sink with the trial
+  // trim, less the half step, draws less than the source
+  real error_steps = 0.3;
+  always @* cmp = error_steps + $signed(trim) - 0.5 < 0.0;
 
   always #(TICK / 2) clk = ~clk;
 
@@ -147,7 +153,6 @@ module tb_stim_ctrl;
     code = start_code;
     en = 1'b1;
     vstim_ok = 1'b1;
-    trim = 5'd0;
     ticks(3);
     rst_n = 1'b1;
     running = 1'b1;
@@ -291,14 +296,16 @@ module tb_stim_ctrl;
 
     // A search ending on an end code flags a fault and blocks stimulation
     wait_cal_done(80, waited);
-    trim = 5'b10000;
+    check(trim == 5'd0 && !cal_fault, "search did not round +0.3 steps to trim 0");
+    error_steps = 30.0;
     recalibrate(4'd3, found);
-    check(cal_fault, "no CAL_FAULT for trim -16");
+    check(cal_fault && trim == 5'b10000, "no CAL_FAULT for a search ending on -16");
     sk_rises = 0;
     ticks(400);
     check(sk_rises == 0, "stimulation while CAL_FAULT is high");
-    trim = 5'd0;
+    error_steps = -2.6;
     recalibrate(4'd4, found);
+    check(trim == 5'd3, "search did not round -2.6 steps to trim +3");
     check(found && !cal_fault, "fault not cleared by a new calibration");
 
     check(patterns_checked > 400, $sformatf("only %0d sequences followed", patterns_checked));
