@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Plot the electrode current and node X of one channel run."""
+import re
 import sys
 from pathlib import Path
 
@@ -27,7 +28,9 @@ def main():
     bottom.set_ylabel("X (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"channel_750, {folder.name}, memcell extracted")
+    cells = (folder / "cells.spice").read_text() if (folder / "cells.spice").exists() else ""
+    view = "memcell extracted" if re.search(r"^\* memcell, extracted", cells, re.MULTILINE) else "schematic"
+    figure.suptitle(f"channel_750, {folder.name}, {view}")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
