@@ -28,6 +28,10 @@ CAL_TICKS = 16
 SHORTING_TICK = 49
 END_TICK = 61
 STANDBY_TICKS = (52, 60)
+# a brown-out: VSTIM falls in 5 us, stays away for 50 us and comes back in 5 us
+LOSS_EDGE = 5e-6
+LOSS_TIME = 50e-6
+VRET_LEAD = 0.3
 
 
 def supply_times(vstim_ramp, vstim_delay):
@@ -42,11 +46,39 @@ def supply_times(vstim_ramp, vstim_delay):
     return reset, reset + vstim_delay, reset + vstim_delay + vstim_ramp
 
 
-def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=None, power_up_only=False):
+def loss_times(loss_tick):
+    """Start of the VSTIM fall and end of its return, for a loss at an interval tick."""
+    start = CAL_START + (CAL_TICKS + loss_tick) * TICK
+    return start, start + 2 * LOSS_EDGE + LOSS_TIME
+
+
+def loss_sources(vstim, loss_tick):
+    """VSTIM and VRET through a brown-out, VRET kept at the largest lead allowed over VSTIM.
+
+    VRET may be at most 0.3 V above VSTIM, so it stays at 2.7 V until VSTIM has fallen to
+    2.4 V, follows 0.3 V above it, and comes back the same way.
+    """
+    start, end = loss_times(loss_tick)
+    down = start + LOSS_EDGE
+    up = down + LOSS_TIME
+    knee = LOSS_EDGE * (vstim - (VRET - VRET_LEAD)) / vstim
+    vstim_wave = f"pwl(0 0 {VSTIM_RAMP:.6g} {vstim} {start:.6g} {vstim} {down:.6g} 0 {up:.6g} 0 {end:.6g} {vstim})"
+    vret_wave = (f"pwl(0 0 {VSTIM_RAMP:.6g} {VRET} {start + knee:.6g} {VRET} {down:.6g} {VRET_LEAD} "
+                 f"{up:.6g} {VRET_LEAD} {end - knee:.6g} {VRET})")
+    return vstim_wave, vret_wave
+
+
+def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=None, power_up_only=False,
+              loss_tick=None, vstim=None):
     bits = [(code >> k) & 1 for k in range(4)]
     reset, vstim_start, vstim_end = supply_times(vstim_ramp, vstim_delay)
     cal_start = CAL_START if vstim_delay is None else vstim_end + CAL_START - reset
     stop = reset if power_up_only else cal_start + (CAL_LATE + CAL_TICKS + END_TICK) * TICK
+    vstim_wave = f"pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {{vstim}})"
+    vret_wave = f"pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {VRET})"
+    if loss_tick is not None:
+        vstim_wave, vret_wave = loss_sources(vstim, loss_tick)
+        stop = loss_times(loss_tick)[1] + 10 * TICK
     if vstim_delay is None:
         vdd_source = f"Vvdd vdd 0 pwl(0 0 {vstim_end:.6g} 0 {reset:.6g} {{vdd}})"
     else:
@@ -65,8 +97,8 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
         '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"] delay=50n',
         "",
         "* supplies, with the return bias following VSTIM",
-        f"Vstim vstim 0 pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {{vstim}})",
-        f"Vret vret 0 pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {VRET})",
+        f"Vstim vstim 0 {vstim_wave}",
+        f"Vret vret 0 {vret_wave}",
         vdd_source,
         "Vref_src vref_src 0 1.0",
         "Rref vref_src vref 1k",
@@ -136,12 +168,27 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
+def loss_figures(t, i_elec, v_vstim, loss_tick):
+    """Electrode charge through a brown-out: from the fall until the return, and while away."""
+    start, end = loss_times(loss_tick)
+    gone = start + LOSS_EDGE
+    back = gone + LOSS_TIME
+    if t[-1] < end:
+        sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us, before VSTIM returned")
+    if np.max(np.abs(v_vstim[(t > gone) & (t < back)])) > 1e-3:
+        sys.exit("VSTIM was not away through the loss")
+    print(f"elec_loss_charge_nc = {measure.integral(t, i_elec, start, end) * 1e9:.5f}")
+    print(f"elec_away_charge_nc = {measure.integral(t, i_elec, gone, back) * 1e9:.5f}")
+    print(f"elec_loss_peak_ua = {np.max(np.abs(i_elec[(t >= gone) & (t <= end)])) * 1e6:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--vstim-ramp", type=float, default=VSTIM_RAMP, help="VSTIM rise time in s")
     parser.add_argument("--vstim-delay", type=float, help="VDD first, VSTIM this long after the reset release, in s")
     parser.add_argument("--power-up-only", action="store_true", help="stop at the reset release")
+    parser.add_argument("--vstim-loss-tick", type=int, help="lose VSTIM for 50 us from this tick of the interval")
     args = parser.parse_args()
     root = Path.cwd()
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -158,7 +205,7 @@ def main():
     link.symlink_to(logic)
     deck = work / "channel.sp"
     deck.write_text(deck_text(root, args.code, vdd, nodes, pairs, args.vstim_ramp, args.vstim_delay,
-                              args.power_up_only))
+                              args.power_up_only, args.vstim_loss_tick, float(os.environ["SIGNOFF_VSTIM"])))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "channel.log").write_text(run.stdout + run.stderr)
     # The Icarus shim cannot step back when ngspice rejects a time step just after a
@@ -189,6 +236,9 @@ def main():
     print(f"thin_max_v = {stress:.4f}")
     print(f"thin device with the largest voltage: {stress_where}", file=sys.stderr)
     if args.power_up_only:
+        return
+    if args.vstim_loss_tick is not None:
+        loss_figures(t, i_elec, v_vstim, args.vstim_loss_tick)
         return
 
     # calibration tick 0 is the first COARSE edge
