@@ -8,7 +8,7 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach c,tt ss ff,$(BUILD)/gmid/$(
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps gmid rtl layout test channel crossings signoff check clean
+.PHONY: all deps gmid rtl layout test channel crossings datasheet signoff check clean
 
 all: deps gmid rtl layout
 
@@ -50,6 +50,19 @@ CROSSINGS ?=
 crossings: all
 	SIGNOFF=$(SIGNOFF) $(PYTHON) crossings/run.py $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 	$(PYTHON) crossings/tables.py
+
+# Logic through the stock OpenROAD flow, with its slack at the slow and fast corners
+.PHONY: flow
+flow:
+	flow/run.sh $(BUILD)/flow
+
+# Datasheet plots and characteristics from the last sign-off run, with the droop at four temperatures
+RUN ?= $(BUILD)/signoff/channel
+datasheet: all
+	@test -f $(RUN)/report.json || { echo "$(RUN) holds no sign-off run: run make signoff first"; exit 1; }
+	$(SIGNOFF) sim signoff/channel.toml memory --corner tt --at temp=0,27,50,70
+	$(PYTHON) doc/datasheet_plots.py --run $(RUN) --droop $(BUILD)/signoff/channel.sim.memory/spec/memory --out doc/datasheet
+	$(PYTHON) doc/datasheet_table.py $(RUN) > doc/datasheet_values.rst.new && mv doc/datasheet_values.rst.new doc/datasheet_values.rst
 
 signoff: all
 	@for config in $(CONFIGS); do \

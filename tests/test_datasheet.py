@@ -48,3 +48,31 @@ def test_view_needs_the_cells(tmp_path):
     assert plots.view(tmp_path) == "memcell extracted"
     (tmp_path / "cells.spice").write_text(".subckt memcell D GC\n")
     assert plots.view(tmp_path) == "schematic"
+
+
+import datasheet_table as values_table  # noqa: E402
+
+
+def test_corner_values_keep_corners_and_largest(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "droop,tt temp=70,-0.072,%,schematic\n"
+                    "droop,tt sample 3,-0.5,%,schematic\n"
+                    "width,ss_cold,5.4,ns,schematic\n"
+                    "width,ss_cold vstim=4.5,-6.1,ns,schematic\n"
+                    "width,ff_hot,6.4,ns,schematic\n"
+                    "width,ff_hot vstim=4.5,-2.0,ns,schematic\n")
+    found = values_table.corner_values(path)
+    assert found["droop"] == {"tt": (-0.072, "%")}
+    # the larger magnitude wins whichever comes first
+    assert found["width"]["ss_cold"] == (-6.1, "ns")
+    assert found["width"]["ff_hot"] == (6.4, "ns")
+
+
+def test_corner_values_fail_on_garbled_or_missing(tmp_path):
+    with pytest.raises(values_table.TableError):
+        values_table.corner_values(tmp_path / "values.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nwidth,tt,n/a,ns,schematic\n")
+    with pytest.raises(values_table.TableError):
+        values_table.corner_values(path)
