@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure, netlist  # noqa: E402
+from model import channel as channel_model  # noqa: E402
 
 TICK = 5e-6
 VRET = 2.7
@@ -32,6 +33,10 @@ STANDBY_TICKS = (52, 60)
 LOSS_EDGE = 5e-6
 LOSS_TIME = 50e-6
 VRET_LEAD = 0.3
+# one trim step at code 15 with the nominal 750 uA, for a test offset of the sink
+STEP_CODE15 = 750e-6 / 400
+# instances of the kit buffers between the logic and the analog blocks in cells/channel.sp
+KIT_BUFFERS = r"x(in|o)_\w+"
 
 
 def supply_times(vstim_ramp, vstim_delay):
@@ -52,24 +57,25 @@ def loss_times(loss_tick):
     return start, start + 2 * LOSS_EDGE + LOSS_TIME
 
 
-def loss_sources(vstim, loss_tick):
-    """VSTIM and VRET through a brown-out, VRET kept at the largest lead allowed over VSTIM.
+def loss_sources(vstim, loss_tick, lead):
+    """VSTIM and VRET through a brown-out, VRET following VSTIM with a lead over it.
 
-    VRET may be at most 0.3 V above VSTIM, so it stays at 2.7 V until VSTIM has fallen to
-    2.4 V, follows 0.3 V above it, and comes back the same way.
+    VRET stays at 2.7 V until VSTIM has fallen to 2.7 V less the lead, follows that far
+    above VSTIM, and comes back the same way. The supply rule allows a lead of 0.3 V at
+    most.
     """
     start, end = loss_times(loss_tick)
     down = start + LOSS_EDGE
     up = down + LOSS_TIME
-    knee = LOSS_EDGE * (vstim - (VRET - VRET_LEAD)) / vstim
+    knee = LOSS_EDGE * (vstim - (VRET - lead)) / vstim
     vstim_wave = f"pwl(0 0 {VSTIM_RAMP:.6g} {vstim} {start:.6g} {vstim} {down:.6g} 0 {up:.6g} 0 {end:.6g} {vstim})"
-    vret_wave = (f"pwl(0 0 {VSTIM_RAMP:.6g} {VRET} {start + knee:.6g} {VRET} {down:.6g} {VRET_LEAD} "
-                 f"{up:.6g} {VRET_LEAD} {end - knee:.6g} {VRET})")
+    vret_wave = (f"pwl(0 0 {VSTIM_RAMP:.6g} {VRET} {start + knee:.6g} {VRET} {down:.6g} {lead:.6g} "
+                 f"{up:.6g} {lead:.6g} {end - knee:.6g} {VRET})")
     return vstim_wave, vret_wave
 
 
 def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=None, power_up_only=False,
-              loss_tick=None, vstim=None):
+              loss_tick=None, vstim=None, lead=VRET_LEAD, offset_steps=0.0):
     bits = [(code >> k) & 1 for k in range(4)]
     reset, vstim_start, vstim_end = supply_times(vstim_ramp, vstim_delay)
     cal_start = CAL_START if vstim_delay is None else vstim_end + CAL_START - reset
@@ -77,7 +83,7 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
     vstim_wave = f"pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {{vstim}})"
     vret_wave = f"pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {VRET})"
     if loss_tick is not None:
-        vstim_wave, vret_wave = loss_sources(vstim, loss_tick)
+        vstim_wave, vret_wave = loss_sources(vstim, loss_tick, lead)
         stop = loss_times(loss_tick)[1] + 10 * TICK
     if vstim_delay is None:
         vdd_source = f"Vvdd vdd 0 pwl(0 0 {vstim_end:.6g} 0 {reset:.6g} {{vdd}})"
@@ -127,6 +133,14 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
         "Xchan vdd 0 vstim vref vret elec clk rst en code0 code1 code2 code3 cal_done cal_fault channel",
         "Ccal_done cal_done 0 100f",
         "Ccal_fault cal_fault 0 100f",
+    ]
+    if offset_steps:
+        # a test error of the sink: current drawn from the memory drain while the trim is on,
+        # so the memory never samples it and the search must trim it out
+        lines += [
+            f"Boffset xchan.xcore.d 0 I = {offset_steps * STEP_CODE15:.6g} * max(0, min(1, v(xchan.trim_on) / {vdd}))",
+        ]
+    lines += [
         "",
         ".save time " + " ".join(waves),
     ]
@@ -158,7 +172,13 @@ def thin_pairs(root):
         raise netlist.NetlistError("no thin-oxide device found")
     pairs = netlist.terminal_pairs(devices)
     nodes = sorted({node for a, b, _ in pairs for node in (a, b) if node != "0"})
-    return nodes, pairs
+    # node pairs across our own devices on nets that no kit buffer drives: the buffers
+    # overshoot their rail on every logic edge, which thin_stress_750 shows on its own
+    own = netlist.outside(devices, KIT_BUFFERS)
+    own_paths = {device[0] for device in own}
+    kit_nets = {net for path, _, nets in devices if path not in own_paths for net in nets} - {"vdd", "0"}
+    own_pairs = {(a, b) for a, b, _ in netlist.terminal_pairs(own) if a not in kit_nets and b not in kit_nets}
+    return nodes, pairs, own_pairs
 
 
 def read_columns(path, count):
@@ -168,8 +188,13 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-def loss_figures(t, i_elec, v_vstim, loss_tick):
-    """Electrode charge through a brown-out: from the fall until the return, and while away."""
+def loss_figures(t, i_elec, v_vstim, loss_tick, interval):
+    """Electrode charge through a brown-out.
+
+    The charge that moves while VSTIM is away counts as added imbalance when it has the
+    sign of the charge that the interval had delivered before the loss, and as negative
+    added imbalance when it discharges the electrode.
+    """
     start, end = loss_times(loss_tick)
     gone = start + LOSS_EDGE
     back = gone + LOSS_TIME
@@ -177,8 +202,14 @@ def loss_figures(t, i_elec, v_vstim, loss_tick):
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us, before VSTIM returned")
     if np.max(np.abs(v_vstim[(t > gone) & (t < back)])) > 1e-3:
         sys.exit("VSTIM was not away through the loss")
+    delivered = measure.integral(t, i_elec, interval, start)
+    away = measure.integral(t, i_elec, gone, back)
+    if abs(delivered) < 1e-9:
+        sys.exit(f"only {delivered * 1e9:.3f} nC delivered before the loss: the interval did not run")
+    print(f"elec_delivered_nc = {delivered * 1e9:.4f}")
     print(f"elec_loss_charge_nc = {measure.integral(t, i_elec, start, end) * 1e9:.5f}")
-    print(f"elec_away_charge_nc = {measure.integral(t, i_elec, gone, back) * 1e9:.5f}")
+    print(f"elec_away_charge_nc = {away * 1e9:.5f}")
+    print(f"elec_away_added_nc = {away * np.sign(delivered) * 1e9:.5f}")
     print(f"elec_loss_peak_ua = {np.max(np.abs(i_elec[(t >= gone) & (t <= end)])) * 1e6:.4f}")
 
 
@@ -189,12 +220,16 @@ def main():
     parser.add_argument("--vstim-delay", type=float, help="VDD first, VSTIM this long after the reset release, in s")
     parser.add_argument("--power-up-only", action="store_true", help="stop at the reset release")
     parser.add_argument("--vstim-loss-tick", type=int, help="lose VSTIM for 50 us from this tick of the interval")
+    parser.add_argument("--vret-lead", type=float, default=VRET_LEAD, help="VRET above VSTIM through a loss, in V")
+    parser.add_argument("--offset-steps", type=float, default=0.0,
+                        help="test error of the sink in trim steps of 750 uA / 400, drawn from D while the trim is on")
+    parser.add_argument("--model", action="store_true", help="run the model at the same corner and print agreement_pp")
     args = parser.parse_args()
     root = Path.cwd()
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    nodes, pairs = thin_pairs(root)
+    nodes, pairs, own_pairs = thin_pairs(root)
     (work / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     logic = root / "build/rtl/stim_ctrl"
@@ -205,7 +240,8 @@ def main():
     link.symlink_to(logic)
     deck = work / "channel.sp"
     deck.write_text(deck_text(root, args.code, vdd, nodes, pairs, args.vstim_ramp, args.vstim_delay,
-                              args.power_up_only, args.vstim_loss_tick, float(os.environ["SIGNOFF_VSTIM"])))
+                              args.power_up_only, args.vstim_loss_tick, float(os.environ["SIGNOFF_VSTIM"]),
+                              args.vret_lead, args.offset_steps))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "channel.log").write_text(run.stdout + run.stderr)
     # The Icarus shim cannot step back when ngspice rejects a time step just after a
@@ -222,6 +258,9 @@ def main():
     printed = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
     stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))}
     stress_where, stress = measure.worst(stresses, "max")
+    own_stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))
+                    if (pairs[k][0], pairs[k][1]) in own_pairs}
+    own_where, own_stress = measure.worst(own_stresses, "max")
     t, columns = read_columns(work / "wave.txt", 15)
     i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault, v_coarse, v_vstim = columns[:10]
     v_trim = columns[10:]
@@ -234,13 +273,11 @@ def main():
     print(f"elec_pu_charge_nc = {measure.integral(t, i_elec, 0.0, reset) * 1e9:.5f}")
     print(f"elec_pu_peak_ua = {np.max(np.abs(i_elec[before])) * 1e6:.4f}")
     print(f"thin_max_v = {stress:.4f}")
+    print(f"thin_own_max_v = {own_stress:.4f}")
     print(f"thin device with the largest voltage: {stress_where}", file=sys.stderr)
+    print(f"own thin device with the largest voltage: {own_where}", file=sys.stderr)
     if args.power_up_only:
         return
-    if args.vstim_loss_tick is not None:
-        loss_figures(t, i_elec, v_vstim, args.vstim_loss_tick)
-        return
-
     # calibration tick 0 is the first COARSE edge
     coarse_edges = measure.crossings(t, v_coarse, vdd / 2, +1)
     if len(coarse_edges) == 0:
@@ -252,6 +289,9 @@ def main():
     else:
         print(f"cal_after_vstim_us = {(cal_start - vstim_end) * 1e6:.3f}")
     interval = cal_start + CAL_TICKS * TICK
+    if args.vstim_loss_tick is not None:
+        loss_figures(t, i_elec, v_vstim, args.vstim_loss_tick, interval)
+        return
     if t[-1] < interval + (END_TICK - 0.01) * TICK:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
 
@@ -283,6 +323,10 @@ def main():
     print(f"width_anod_us = {balance['width_anod'] * 1e6:.5f}")
     print(f"width_diff_ns = {(balance['width_cath'] - balance['width_anod']) * 1e9:.2f}")
     print(f"standby_uw = {standby * 1e6:.3f}")
+    if args.model:
+        predicted, _ = channel_model.predict(args.code, work / "model", root)
+        print(f"model_mismatch_pct = {predicted:.5f}")
+        print(f"agreement_pp = {abs(predicted - balance['mismatch_pct']):.5f}")
     print(f"logic steps waited for ngspice (time reversal notes): {reversals}", file=sys.stderr)
 
 

@@ -83,6 +83,13 @@ def thin_devices(subckts, top_name, top_nets, prefix, globals_=("0",)):
     return found
 
 
+def outside(devices, instance_pattern):
+    """Devices that sit in no instance whose name fully matches the pattern, at any level."""
+    pattern = re.compile(instance_pattern, re.IGNORECASE)
+    return [device for device in devices
+            if not any(pattern.fullmatch(level) for level in device[0].split(".")[:-1])]
+
+
 def terminal_pairs(devices):
     """Distinct node pairs across the terminals of each device, each with one device as label."""
     pairs = {}

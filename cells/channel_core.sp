@@ -4,18 +4,19 @@
 + C0 C1 C2 C3 T0 T1 T2 T3 T4 CMP VOK
 
 * references and current paths
-Xbias VREF ON IBDAC IBMEM IBCMP VDD VSS bias
-Xdac IDAC ITREF IBDAC ON C0 C1 C2 C3 VDD VSS dac
+Xbias VREF ONG IBDAC IBMEM IBCMP VDD VSS bias
+Xdac IDAC ITREF IBDAC ONG C0 C1 C2 C3 VDD VSS dac
 Xsource Y IDAC ONH ONHB VSTIM VSS source
-Xsink X D IBMEM ON COARSE LEAD COARSEI FINEI FRST VDD VSS sink
+Xsink X D IBMEM ONG COARSE LEAD COARSEI FINEI FRST VDD VSS sink
 Xtrim D ITREF TRIM_ON HALF T0 T1 T2 T3 T4 VDD VSS trim
-Xcmp X VRET CMP STROBE IBCMP ON ONH ONHB VDD VSTIM VSS comparator
+Xcmp X VRET CMP STROBE IBCMP ONG ONH ONHB VDD VSTIM VSS comparator
 Xsw X Y ELEC VRET GSX GSD GSK GSAB GSR GSS VSTIM VSS outsw
 Xrail V25 VSTIM VSS rail25
 Xok VOK VREF VSTIM VDD VSS vstim_ok
+Xpark ONG ON ELEC VRET VOK VDD VSS park
 
 * level shifters to VSTIM
-Xls_on ON ONH ONHB VDD VSTIM VSS lshift
+Xls_on ONG ONH ONHB VDD VSTIM VSS lshift
 Xls_sx SX GSX GSXB VDD VSTIM VSS lshift
 Xls_sd SD GSD GSDB VDD VSTIM VSS lshift
 Xls_sk SK GSK GSKB VDD VSTIM VSS lshift

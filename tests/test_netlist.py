@@ -38,3 +38,16 @@ def test_garbled_netlists_fail(tmp_path):
         netlist.thin_devices(subckts, "missing", [], "x")
     with pytest.raises(NetlistError):
         netlist.thin_devices(subckts, "outer", ["a", "y"], "xtop")
+
+
+def test_outside_drops_devices_of_matching_instances_only():
+    devices = [
+        ("xchan.xin_clk.x0", "sky130_fd_pr__pfet_01v8", ["a", "b", "c", "d"]),
+        ("xchan.xo_sx.x1", "sky130_fd_pr__nfet_01v8", ["a", "b", "c", "d"]),
+        ("xchan.xcore.xls_sx.xm1", "sky130_fd_pr__nfet_01v8", ["a", "b", "c", "d"]),
+        ("xchan.xcore.xsink.xin_pair", "sky130_fd_pr__nfet_01v8", ["a", "b", "c", "d"]),
+    ]
+    kept = [path for path, _, _ in netlist.outside(devices, r"x(in|o)_\w+")]
+    # a device merely named like a buffer instance stays; one inside such an instance goes
+    assert kept == ["xchan.xcore.xls_sx.xm1", "xchan.xcore.xsink.xin_pair"]
+    assert netlist.outside([], r"x(in|o)_\w+") == []

@@ -33,3 +33,12 @@ NMOS). Three attempts were made on it, each in channel_750 at ff_hot:
 
 The kit cell cannot be changed, and the kit buffers are where the logic meets the analog
 core by design, so this part of the row stays open in signoff/pending with its figure.
+
+Since the TRIM pins went with the on-chip search, the worst kit figure is the CLK input
+buffer at 2.055 V (channel_750, ff_hot, extracted memory core). The channel bench now
+also prints the worst voltage over our own devices on nets that no kit buffer drives
+(thin_own_max_v): 2.020 V at ff_hot, on the bit complements of the DAC and other
+inverters fed from kit-buffered logic nets, whose outputs ring 20 to 40 mV above a
+1.98 V VDD on the buffers' fast edges (2.0198 V in channel_750 and in the loss run at
+ff_hot). No attempt has been made on that part yet. tt and ss_cold stay at 1.86 V and
+below.

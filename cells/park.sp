@@ -1,0 +1,29 @@
+* park: the analog channel parked from the core supply while VSTIM or VREF is missing
+* The sequencer parks the channel only after its two-flop synchroniser, up to two ticks
+* after vstim_ok falls. Until then the DAC kept drawing its current from an IDAC node that
+* the source no longer feeds, and pulled it below ground. ON is therefore also gated here
+* by OK directly. The shorting switch SS is driven from VSTIM and opens when VSTIM is lost:
+* a charged electrode then pulls ELEC below ground as VRET falls, and the thick switches
+* on ELEC and X drag parked thin nodes with it, so a clamp gated from VDD keeps ELEC at
+* VRET until VSTIM is back.
+.subckt park ON ONL ELEC VRET OK VDD VSS
+
+* ON = ONL and OK
+XMA1 ONB ONL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2 ONB OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 ONB ONL NA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA4 NA OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA5 ON ONB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow edges, so the ON inverters of the blocks do not ring below ground
+XMA6 ON ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XMA5
+
+* clamp gate, PARK = not OK
+* Thick devices only touch PARK: the clamp's overlap capacitance couples every ELEC edge
+* into it, tens of mV below ground.
+XMI1 PARK OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; charges the clamp gate in tens of ns
+XMI2 PARK OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the clamp off in operation
+
+* clamp
+XMC ELEC PARK VRET VSS sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=58 pd=414.6 ps=414.6 ; about 100 Ohm at a 1.62 V gate, ss
+
+Cw_on ON VSS 30f ; wire to the five blocks
+.ends park

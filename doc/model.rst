@@ -1,0 +1,145 @@
+Channel model
+=============
+
+The model predicts the charge mismatch of the channel after calibration,
+(Q_cathodic - Q_anodic) / Q_anodic, exactly as the channel bench measures it. It is
+Python in ``model/`` and takes every parameter from block decks that it writes and runs
+itself, at the corner and mismatch sample of the run, with the drawn memory core
+extracted. The command bench ``model`` (``benches/model.py``) runs it at codes 1 to 15;
+the channel bench can call ``model.channel.predict(code=15, work=folder)`` for one code,
+which costs about 20 CPU seconds.
+
+Operation
+---------
+
+All currents below are taken relative to the source current I, measured into VRET at
+2.7 V. One interval holds the memory from the fine hold (tick 4.5) to the end of the
+cathodic phase (tick 25).
+
+The untrimmed error is the held sink current at X = VRET against the source:
+
+  E = r + f + s_k - s_a
+
+where r is what the fine loop leaves of the current difference just before the fine
+hold, f is the charge of the fine storage switches (G_f times the step of GF1 - GF2 at
+the hold), s_k is the change of the held sink as X moves from its sampling level (about
+1.1 V) to VRET, read from the sink's output characteristic, and s_a the same for the
+source. The coarse hold's charge (gm_c times the step of GC) is printed beside them as
+``coarse_injection``: the fine loop takes it out, and only its residue reaches r. The
+model uses E as measured at X = VRET and prints the sum of the terms as
+``untrimmed_terms`` to show that the breakdown closes.
+
+The droop d(t) is the change of the held sink at X = VRET from tick 5.5 on, read at
+eight points of the hold and interpolated. It enters the cathodic charge as its mean
+over the phase (ticks 5 to 25), and each search trial at its own tick.
+
+The search is replayed bit by bit. The count n = TRIM + 16 starts at 0; trial k sets
+the next bit, HALF sources a half step into D, and the comparator keeps the bit when
+
+  I - I (1 + E + d(t_k)) - T(n_trial) + H > I_th
+
+where T(n) is the trim current, H the half step and I_th the comparator's threshold as
+net current into X. T(n) is straight from count 0 to 16 and from 16 to 31, through the
+trim currents measured at counts 0, 16 and 31; its zero offset is T(16). For an ideal
+trim the search rounds E to the nearest step of I/400.
+
+In the phases the electrode (1 kOhm and 100 nF from VRET, empty at the start) moves ELEC
+away from VRET: at 750 uA it falls from 1.95 V to 1.2 V in the cathodic phase and rises
+from 2.7 V to 3.45 V in the anodic phase. The load terms L_k and L_a are the mean of the
+sink and source output characteristics over those paths against their values at VRET.
+The trim cannot take them out, because the electrode is not connected while the search
+runs. The figure is then
+
+  mismatch = (I (1 + E + mean d + L_k) + T(n) - I (1 + L_a)) / (I (1 + L_a))
+
+The width difference of the two phases (5 to 7 ns, 0.005% to 0.007%) and the charge
+that X and Y take at the phase edges are not modelled.
+
+Held-current noise is an estimate. A .noise run of the memory in its sampling state
+(coarse held, fine loop closed) gives the spectrum of GF1 - GF2. The part that the
+fine hold stores and the anodic phase does not share is weighted by
+\|1 - exp(-j 2 pi f D) sinc(f W)\|^2, with D the delay from the fine hold to the middle
+of the anodic phase (172.5 us) and W its width (100 us), so slow noise that both phases
+see drops out. The kT/C left on GC at the coarse hold is added through the fine loop's
+reaction to a step on GC. The figure is three sigma of G_f times that voltage, in
+percent of I.
+
+Where the parameters come from
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Deck (written by ``model/decks.py``) and reading
+   * - E, r, f, s_k, s_a, d(t)
+     - memory deck: bias, DAC, source, sink with the extracted core, trim off, output
+       switches and comparator, as in the channel. One transient a code (alterparam):
+       sampling, the hold to tick 25 with ELEC at 2.7 V, ammeters at X and Y.
+   * - sink and source characteristics
+     - memory deck after the hold: ELEC falls from 2.7 V to 0.6 V in 0.3 V ramps of
+       0.5 us through SK, then rises from 2.7 V to 3.7 V through SA. A 1.8 V step of X
+       in 2 ns moved the held gate by 40 uV, which is why the levels ramp.
+   * - T(0), T(16), T(31), H
+     - memory deck after the hold: the trim cell on D in place, at X = 2.7 V, against
+       the sink with the trim off.
+   * - gm_c, G_f
+     - core deck: the extracted core at the held voltages of D, GC, GF1, GF2 and its
+       bias, two-point DC sweeps of GC, GF1 and GF2.
+   * - I_th
+     - comparator deck: the first trial of the search on the X load of the comparator
+       trial bench, net current into X by bisection over nine runs.
+   * - noise
+     - noise deck: the sink's leaves in the sampling state with GC held through a
+       noiseless 1 GOhm, no KLU. The fully-on nfet_g5v0d10v5 of the fine switches and of
+       the isolation to the OTA are res_high_po of about their on-resistance there,
+       because the kit gives such devices negative thermal noise, and SX is a short.
+
+Figures
+-------
+
+Model bench (``signoff sim signoff/channel.toml model --samples 0``), memory core
+extracted, the other blocks schematic, nominal matching, against the channel bench
+(channel_750 and channel_100, same views) of the last CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Model, code 15
+     - Channel, code 15
+     - Model, code 2
+     - Worst code (model)
+     - Untrimmed, code 15
+     - Noise, 3 sigma
+   * - tt
+     - +0.019%
+     - +0.035%
+     - -0.154%
+     - -0.154% (code 2)
+     - +0.060%
+     - 0.12%
+   * - ss_cold
+     - +0.040%
+     - +0.051%
+     - -0.112%
+     - -0.150% (code 4)
+     - +0.081%
+     - 0.12%
+   * - ff_hot
+     - +0.008%
+     - +0.012%
+     - +0.048%
+     - +0.048% (code 2)
+     - +0.061%
+     - 0.12%
+
+At tt, code 2, the channel gave -0.105%. Each corner takes about 2.2 CPU minutes for
+codes 1 to 15. At code 15 the trim found is 0 at every corner, so the figure is the
+untrimmed error less the droop and load terms: for tt, 0.060% - 0.019% - 0.022%.
+
+The noise estimate is four times the 0.03% of the budget. Most of it lies between
+10 kHz and 1 MHz, within the fine loop's bandwidth, so it is current noise at X that
+the fine hold stores; which device makes it is still to be found.

@@ -1,0 +1,1 @@
+"""Charge-balance model of the stimulator channel."""
