@@ -29,6 +29,10 @@ CAL_TICKS = 16
 SHORTING_TICK = 49
 END_TICK = 61
 STANDBY_TICKS = (52, 60)
+# a dip of VSTIM below the vstim_ok trip: its edges, and the ticks from its end until a
+# new calibration can start (synchroniser, the 20-tick ramp wait and one spare)
+DIP_EDGE = 0.2e-6
+DIP_RECOVERY = 25
 # a brown-out: VSTIM falls in 5 us, stays away for 50 us and comes back in 5 us
 LOSS_EDGE = 5e-6
 LOSS_TIME = 50e-6
@@ -74,8 +78,15 @@ def loss_sources(vstim, loss_tick, lead):
     return vstim_wave, vret_wave
 
 
+def dip_times(dip):
+    """Start and end of a VSTIM dip given as (interval tick, depth in V, width in s)."""
+    tick, _, width = dip
+    start = CAL_START + (CAL_TICKS + tick) * TICK
+    return start, start + 2 * DIP_EDGE + width
+
+
 def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=None, power_up_only=False,
-              loss_tick=None, vstim=None, lead=VRET_LEAD, offset_steps=0.0):
+              loss_tick=None, vstim=None, lead=VRET_LEAD, offset_steps=0.0, dip=None):
     bits = [(code >> k) & 1 for k in range(4)]
     reset, vstim_start, vstim_end = supply_times(vstim_ramp, vstim_delay)
     cal_start = CAL_START if vstim_delay is None else vstim_end + CAL_START - reset
@@ -85,6 +96,13 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
     if loss_tick is not None:
         vstim_wave, vret_wave = loss_sources(vstim, loss_tick, lead)
         stop = loss_times(loss_tick)[1] + 10 * TICK
+    if dip is not None:
+        # VSTIM dips below the vstim_ok trip with VRET held, then the channel must park,
+        # wait, calibrate again and run a whole interval
+        start, end = dip_times(dip)
+        vstim_wave = (f"pwl(0 0 {VSTIM_RAMP:.6g} {vstim} {start:.6g} {vstim} {start + DIP_EDGE:.6g} {dip[1]} "
+                      f"{end - DIP_EDGE:.6g} {dip[1]} {end:.6g} {vstim})")
+        stop = end + (DIP_RECOVERY + CAL_TICKS + END_TICK) * TICK
     if vstim_delay is None:
         vdd_source = f"Vvdd vdd 0 pwl(0 0 {vstim_end:.6g} 0 {reset:.6g} {{vdd}})"
     else:
@@ -213,6 +231,28 @@ def loss_figures(t, i_elec, v_vstim, loss_tick, interval):
     print(f"elec_loss_peak_ua = {np.max(np.abs(i_elec[(t >= gone) & (t <= end)])) * 1e6:.4f}")
 
 
+def dip_figures(t, i_elec, v_coarse, v_done, vdd, dip, interval):
+    """A dip of VSTIM in an interval: the channel parks, calibrates again and runs a pulse.
+
+    COARSE rises at the first calibration, the interval that the dip cuts short, the new
+    calibration and the interval after it.
+    """
+    _, end = dip_times(dip)
+    coarse = measure.crossings(t, v_coarse, vdd / 2, +1)
+    done = measure.crossings(t, v_done, vdd / 2, +1)
+    if len(coarse) < 4 or len(done) != 2:
+        sys.exit(f"after the dip: {len(coarse)} COARSE edges and {len(done)} CAL_DONE rises, expected 4 and 2")
+    if coarse[2] < end + 20 * TICK:
+        sys.exit(f"calibration restarted {(coarse[2] - end) * 1e6:.1f} us after the dip, before the ramp wait")
+    after = coarse[3]
+    if t[-1] < after + (END_TICK - 0.01) * TICK:
+        sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
+    balance = measure.charge_balance(t[t >= after], i_elec[t >= after])
+    print(f"recal_after_dip_us = {(coarse[2] - end) * 1e6:.3f}")
+    print(f"elec_left_nc = {measure.integral(t, i_elec, interval, after) * 1e9:.4f}")
+    print(f"mismatch_pct = {balance['mismatch_pct']:.5f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, required=True)
@@ -223,6 +263,8 @@ def main():
     parser.add_argument("--vret-lead", type=float, default=VRET_LEAD, help="VRET above VSTIM through a loss, in V")
     parser.add_argument("--offset-steps", type=float, default=0.0,
                         help="test error of the sink in trim steps of 750 uA / 400, drawn from D while the trim is on")
+    parser.add_argument("--vstim-dip", type=float, nargs=3, metavar=("TICK", "DEPTH", "WIDTH"),
+                        help="VSTIM dips to DEPTH V for WIDTH s from this tick of the interval")
     parser.add_argument("--model", action="store_true", help="run the model at the same corner and print agreement_pp")
     args = parser.parse_args()
     root = Path.cwd()
@@ -241,7 +283,7 @@ def main():
     deck = work / "channel.sp"
     deck.write_text(deck_text(root, args.code, vdd, nodes, pairs, args.vstim_ramp, args.vstim_delay,
                               args.power_up_only, args.vstim_loss_tick, float(os.environ["SIGNOFF_VSTIM"]),
-                              args.vret_lead, args.offset_steps))
+                              args.vret_lead, args.offset_steps, args.vstim_dip))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "channel.log").write_text(run.stdout + run.stderr)
     # The Icarus shim cannot step back when ngspice rejects a time step just after a
@@ -292,6 +334,9 @@ def main():
     if args.vstim_loss_tick is not None:
         loss_figures(t, i_elec, v_vstim, args.vstim_loss_tick, interval)
         return
+    if args.vstim_dip is not None:
+        dip_figures(t, i_elec, v_coarse, v_done, vdd, args.vstim_dip, interval)
+        return
     if t[-1] < interval + (END_TICK - 0.01) * TICK:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
 
@@ -324,7 +369,8 @@ def main():
     print(f"width_diff_ns = {(balance['width_cath'] - balance['width_anod']) * 1e9:.2f}")
     print(f"standby_uw = {standby * 1e6:.3f}")
     if args.model:
-        predicted, _ = channel_model.predict(args.code, work / "model", root)
+        predicted, terms = channel_model.predict(args.code, work / "model", root, args.offset_steps * STEP_CODE15)
+        print(f"model_trim_found = {terms['trim_found']}")
         print(f"model_mismatch_pct = {predicted:.5f}")
         print(f"agreement_pp = {abs(predicted - balance['mismatch_pct']):.5f}")
     print(f"logic steps waited for ngspice (time reversal notes): {reversals}", file=sys.stderr)

@@ -20,14 +20,18 @@ VS5 vstim5 0 5.5
 VRL vrl 0 PWL(0 0 1.1m 0 2.1m 1.2)
 RRL vrl vrefl 1k
 X4 ok4 vrefl vstim5 vdd2 0 vstim_ok
+X5 ok5 vrefl vstim5 vdd1 0 vstim_ok
+X6 ok6 vrefl vstim5 vdd3 0 vstim_ok
 C4 ok4 0 10f
+C5 ok5 0 10f
+C6 ok6 0 10f
 C1 ok1 0 10f
 C2 ok2 0 10f
 C3 ok3 0 10f
 
 .control
 set num_threads=1
-save v(vstim) v(vdd2) v(ok1) v(ok2) v(ok3) v(ok4) v(vrefl) v(x0.div) i(VD3) i(VD1) i(VS)
+save v(vstim) v(vdd2) v(ok1) v(ok2) v(ok3) v(ok4) v(ok5) v(ok6) v(vrefl) v(x0.div) i(VD3) i(VD1) i(VS)
 tran 0.5u 2.3m
 
 * VSTIM where OK crosses half its supply, rising and falling
@@ -61,10 +65,20 @@ meas tran okv1 max v(ok1) from=0 to=0.1m
 meas tran okv3 max v(ok3) from=0 to=0.1m
 let ok_no_vstim_v = (okv1 + okv3 + abs(okv1 - okv3))/2
 
-* OK with VREF absent, and the VREF at which it rises
-meas tran ok_no_vref_v max v(ok4) from=0 to=1.1m
-meas tran tv when v(ok4)=$&half2 rise=1
-meas tran vref_trip_v find v(vrefl) at=tv
+* OK with VREF absent, and the VREF at which it rises, lowest and highest over the three
+* core supplies
+meas tran ok4_max max v(ok4) from=0 to=1.1m
+meas tran ok5_max max v(ok5) from=0 to=1.1m
+meas tran ok6_max max v(ok6) from=0 to=1.1m
+let ok_no_vref_v = max(ok4_max, max(ok5_max, ok6_max))
+meas tran tv4 when v(ok4)=$&half2 rise=1
+meas tran tv5 when v(ok5)=0.81 rise=1
+meas tran tv6 when v(ok6)=0.99 rise=1
+meas tran vref_trip4 find v(vrefl) at=tv4
+meas tran vref_trip5 find v(vrefl) at=tv5
+meas tran vref_trip6 find v(vrefl) at=tv6
+let vref_trip_min_v = min(vref_trip4, min(vref_trip5, vref_trip6))
+let vref_trip_max_v = max(vref_trip4, max(vref_trip5, vref_trip6))
 
 * core current at 1.98 V, VSTIM absent and VSTIM at 5.5 V
 meas tran ia avg i(VD3) from=20u to=90u
@@ -76,6 +90,6 @@ meas tran is avg i(VS) from=1.12m to=1.18m
 let ivstim_ua = -is*1e6/4
 * comparator input with the core dead, VSTIM at 5.5 V
 meas tran dead_core_div_v max v(x0.div)
-print trip_up_v trip_down_v ok_no_vstim_v ok_no_vref_v vref_trip_v idd_off_ua idd_on_ua ivstim_ua dead_core_div_v
+print trip_up_v trip_down_v ok_no_vstim_v ok_no_vref_v vref_trip_min_v vref_trip_max_v idd_off_ua idd_on_ua ivstim_ua dead_core_div_v
 .endc
 .end

@@ -4,8 +4,9 @@
 * the source no longer feeds, and pulled it below ground. ON is therefore also gated here
 * by OK directly. The shorting switch SS is driven from VSTIM and opens when VSTIM is lost:
 * a charged electrode then pulls ELEC below ground as VRET falls, and the thick switches
-* on ELEC and X drag parked thin nodes with it, so a clamp gated from VDD keeps ELEC at
-* VRET until VSTIM is back.
+* on ELEC and X drag parked thin nodes with it. A clamp gated from VDD shorts ELEC to VRET
+* once they are below VDD less a thick threshold (about 1 V), which is when that can
+* happen; with VRET still near 2.7 V it does not conduct.
 .subckt park ON ONL ELEC VRET OK VDD VSS
 
 * ON = ONL and OK

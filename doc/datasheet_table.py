@@ -18,7 +18,12 @@ CHARACTERISTICS = [
     ("Charge mismatch after calibration", "code 15 (750 uA)", "mismatch_750", "channel_750"),
     ("Charge mismatch after calibration", "code 2 (100 uA)", "mismatch_100", "channel_100"),
     ("Charge mismatch, VSTIM 200 us after reset", "code 15", "vstim_late_mismatch", "vstim_late"),
+    ("Charge mismatch after a VSTIM dip", "next interval, code 15", "vstim_dip_mismatch", "vstim_dip"),
+    ("Charge mismatch, sink test error +5.3 steps", "code 15", "offset_plus_mismatch", "offset_plus"),
+    ("Charge mismatch, sink test error -9.7 steps", "code 15", "offset_minus_mismatch", "offset_minus"),
     ("Model against transistors, mismatch", "code 15, magnitude", "model_agreement", "channel_750"),
+    ("Model against transistors, mismatch", "test error +5.3 steps", "offset_plus_agreement", "offset_plus"),
+    ("Model against transistors, mismatch", "test error -9.7 steps", "offset_minus_agreement", "offset_minus"),
     ("Model mismatch, worst code", "codes 1 to 15", "model_every_code", "model"),
     ("Anodic current", "code 15, into the electrode", "amplitude", "channel_750"),
     ("Cathodic minus anodic phase width", "code 15, at half current", "width_match_750", "channel_750"),
@@ -33,7 +38,8 @@ CHARACTERISTICS = [
     ("Source compliance, highest ELEC within 0.25%", "code 15, corner's VSTIM", "source_compliance", "output_curve"),
     ("Comparator resolution at X", "one trial, either sign", "comparator_resolves", "comparator_trial"),
     ("vstim_ok rising trip", "VDD 1.62 to 1.98 V", "vstim_ok_trip", "vstim_ok"),
-    ("vstim_ok VREF gate trip", "VSTIM 5.5 V", "vstim_ok_vref_trip", "vstim_ok"),
+    ("vstim_ok VREF gate trip, lowest", "VSTIM 5.5 V, VDD 1.62 to 1.98 V", "vstim_ok_vref_trip_low", "vstim_ok"),
+    ("vstim_ok VREF gate trip, highest", "VSTIM 5.5 V, VDD 1.62 to 1.98 V", "vstim_ok_vref_trip_high", "vstim_ok"),
     ("Bias supply current", "outputs off", "bias_standby", "bias_op"),
 ]
 

@@ -49,11 +49,16 @@ def held_state(t, s):
     return tuple(mean(t, s[key], FINE_HELD) for key in ("d", "gc", "gf1", "gf2", "vbn"))
 
 
-def code_terms(t, s, gm_coarse, g_fine, threshold):
-    """Every term of the model at one code, from its memory run and the core gains."""
+def code_terms(t, s, gm_coarse, g_fine, threshold, offset=0.0):
+    """Every term of the model at one code, from its memory run and the core gains.
+
+    offset is a test current in A that a bench draws from D while the trim is on; it adds
+    to the sink's error in the search and in the cathodic phase, never in the sampling.
+    """
     current = mean(t, s["source"], UNTRIMMED)
     sink_held = mean(t, s["sink"], UNTRIMMED)
     untrimmed = equations.percent(sink_held - current, current)
+    test_error = equations.percent(offset, current)
 
     # coarse and fine holds
     gc_step = mean(t, s["gc"], COARSE_HELD) - mean(t, s["gc"], BEFORE_COARSE)
@@ -99,18 +104,19 @@ def code_terms(t, s, gm_coarse, g_fine, threshold):
     strobes = equations.droop_at(DROOP_TICKS, droop, [k - 0.5 for k in equations.STROBE_TICKS])
 
     def error_at_strobe(trial):
-        return current * (untrimmed + strobes[trial]) / 100
+        return current * (untrimmed + test_error + strobes[trial]) / 100
 
     count = equations.search(error_at_strobe, trim, threshold)
     step = (trim.top - trim.bottom) / 31
-    trim_residual = equations.percent(current * untrimmed / 100 + trim.current(count), current)
+    trim_residual = equations.percent(current * (untrimmed + test_error) / 100 + trim.current(count), current)
 
-    cathodic = current * (1 + (untrimmed + droop_mean + sink_load) / 100) + trim.current(count)
+    cathodic = current * (1 + (untrimmed + test_error + droop_mean + sink_load) / 100) + trim.current(count)
     anodic = current * (1 + source_load / 100)
     return {
         "mismatch_pct": equations.mismatch(cathodic, anodic),
         "i_source_ua": current * 1e6,
         "untrimmed_pct": untrimmed,
+        "test_error_pct": test_error,
         "untrimmed_terms_pct": untrimmed_sum,
         "coarse_injection_pct": coarse,
         "fine_residual_pct": residual,
@@ -162,8 +168,9 @@ def run_noise(code, gc, gm_coarse, g_fine, current, work, root):
                                 values["noise_gc_v"], current), values
 
 
-def predict_codes(codes, work, root=None, noise_code=None):
-    """Model terms at each code; noise (an estimate) at noise_code."""
+def predict_codes(codes, work, root=None, noise_code=None, offset=0.0):
+    """Model terms at each code, with a test current offset in A drawn from D; noise (an
+    estimate) at noise_code."""
     root = Path(root) if root else project_root()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -172,7 +179,7 @@ def predict_codes(codes, work, root=None, noise_code=None):
     results = {}
     for code in codes:
         t, signals = runs[code]
-        results[code] = code_terms(t, signals, *gains[code], threshold)
+        results[code] = code_terms(t, signals, *gains[code], threshold, offset)
         results[code]["cmp_threshold_na"] = threshold * 1e9
     if noise_code is not None:
         terms = results[noise_code]
@@ -183,7 +190,7 @@ def predict_codes(codes, work, root=None, noise_code=None):
     return results
 
 
-def predict(code, work, root=None):
+def predict(code, work, root=None, offset=0.0):
     """Model mismatch after calibration at one code, at the corner and sample of the run.
 
     Returns the figure in percent and a dict of its terms. work is a folder of the model's
@@ -191,5 +198,5 @@ def predict(code, work, root=None):
     applies; SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set, as in any
     command bench.
     """
-    terms = predict_codes([code], work, root)[code]
+    terms = predict_codes([code], work, root, offset=offset)[code]
     return terms["mismatch_pct"], terms

@@ -79,19 +79,26 @@ module stim_ctrl (
     else {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
   logic [3:0] code_meta, code_sync;
-  logic en_meta, en_sync, ok_meta, ok_sync;
+  logic en_meta, en_sync;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code_meta <= '0;
       code_sync <= '0;
       {en_sync, en_meta} <= 2'b00;
-      {ok_sync, ok_meta} <= 2'b00;
     end else begin
       code_meta <= {code3, code2, code1, code0};
       code_sync <= code_meta;
       {en_sync, en_meta} <= {en_meta, en};
-      {ok_sync, ok_meta} <= {ok_meta, vstim_ok};
     end
+
+  // vstim_ok clears its synchroniser at once and is released through it. The analog
+  // blocks turn off on any low pulse of OK, however short, so the sequencer must see
+  // every one and park and calibrate again.
+  logic ok_meta, ok_sync, ok_clear_n;
+  assign ok_clear_n = rst_n & vstim_ok;
+  always_ff @(posedge clk or negedge ok_clear_n)
+    if (!ok_clear_n) {ok_sync, ok_meta} <= 2'b00;
+    else {ok_sync, ok_meta} <= {ok_meta, 1'b1};
 
   // Sequencer
   state_t state, state_next;

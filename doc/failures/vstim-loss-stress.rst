@@ -13,8 +13,14 @@ and in that time the DAC drew its current from an IDAC node that the source no l
 fed, pulling it and the DAC's thin nodes to -0.09 V.
 
 The fix is a new block, park. A thick NMOS clamp gated from VDD by the inverse of OK
-shorts ELEC to VRET while VSTIM or VREF is missing, and ON is gated by OK directly, so
-the bias, DAC, memory and comparator turn off as soon as vstim_ok falls. A weak pull-up
+shorts ELEC to VRET while VSTIM or VREF is missing, but only once ELEC and VRET are below
+VDD less a thick threshold (about 1 V): its gate has no more than VDD. That is enough
+here, because ELEC can only go below ground once VRET has fallen that far, and nothing
+else relies on the clamp for shorting. ON is also gated by OK directly, so the bias,
+DAC, memory and comparator turn off as soon as vstim_ok falls. The sequencer's
+synchroniser of vstim_ok is now cleared at once by a low OK and released through its two
+flops, so even a dip of VSTIM shorter than a tick, which turns the sink off through the
+ON gate, parks the sequencer and forces a new calibration (channel run vstim_dip). A weak pull-up
 also holds XS at VDD while the channel is parked. The first version drove the clamp gate
 and ON from thin inverters. The clamp's overlap capacitance then coupled every ELEC edge
 onto its gate, 0.09 V below ground, and the faster ON edges made the bias's own ON

@@ -358,7 +358,8 @@ module tb_search;
       ticks(5);
       check(cal_done === 1'b0 && on === 1'b0 && trim_on === 1'b0,
             $sformatf("VSTIM lost at search tick %0d: not parked", t));
-      check(searches - count == (t == 14 || t == 15 ? 1 : 0),
+      // vstim_ok clears its synchroniser at once, so no search finishes after the loss
+      check(searches - count == 0,
             $sformatf("VSTIM lost at search tick %0d: %0d searches finished", t, searches - count));
       error_steps[first] = -error_steps[first];
       vstim_ok = 1'b1;
@@ -407,7 +408,7 @@ module tb_search;
       reset_search(first, 12.95 - t, t * 290.0, $sformatf("reset at search tick %0d", t));
     end
 
-    check(searches == 211, $sformatf("%0d searches finished, expected 211", searches));
+    check(searches == 209, $sformatf("%0d searches finished, expected 209", searches));
     $display("failures = %0d", failures);
     $finish;
   end
