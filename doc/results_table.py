@@ -64,6 +64,12 @@ def main():
     report_path = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/channel/report.json"
     report = json.loads(report_path.read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    # stretch rows are judged in notes only: "stretch row NAME, STATUS: FIGURE; ..."
+    stretch_notes = {}
+    for note in report["checks"]["spec"]["notes"]:
+        found = re.match(r"stretch row (\w+), [^:]*: (.*)$", note)
+        if found:
+            stretch_notes[found.group(1)] = found.group(2)
     keys = pending_keys()
     lines = ["| Row | Figure | Corners | View | Limit | Worst figure (where) | Status |",
              "|---|---|---|---|---|---|---|"]
@@ -77,6 +83,8 @@ def main():
                 corners += ", " + ", ".join(f"{k} {v}" for k, v in row["at"].items())
             item = items.get(name)
             text = item["text"] if item else "not run"
+            if row.get("stretch"):
+                text = stretch_notes.get(name, "not run")
             where = view(report_path, row["figure"].split(".")[0])
             worst = "not measured" if "gave no value" in text or "no [[bench]]" in text else text.split(";")[0]
             worst = re.sub(r" \((at least|at most)[^)]*\)", "", worst)
