@@ -53,7 +53,7 @@ runs. The figure is then
   mismatch = (I (1 + E + mean d + L_k) + T(n) - I (1 + L_a)) / (I (1 + L_a))
 
 A bench can add a test current drawn from D while the trim is on (the channel runs
-offset_plus and offset_minus draw 5.3 and -9.7 steps of 750 uA / 400). The memory never
+offset_plus and offset_minus draw 4.0 and -8.25 steps of 750 uA / 400). The memory never
 samples it, so ``predict`` adds it to E in the search and in the cathodic phase when it
 is given the same current.
 
@@ -61,7 +61,7 @@ What the agreement with the transistors covers: E is measured from a memory tran
 of the same cells at the same corner, not built from its terms, so agreement at code 15
 checks the droop, load and trim terms and the search replay, not the breakdown of E. At
 code 15 the search ends on trim 0 at every corner, so the runs with a test error, which
-end near -6 and +10, carry their own agreement rows for the search replay and the trim
+end near -4 and +8, carry their own agreement rows for the search replay and the trim
 transfer.
 
 The width difference of the two phases (5 to 7 ns, 0.005% to 0.007%) and the charge
