@@ -60,7 +60,7 @@ flow:
 RUN ?= $(BUILD)/signoff/channel
 datasheet: all
 	@test -f $(RUN)/report.json || { echo "$(RUN) holds no sign-off run: run make signoff first"; exit 1; }
-	$(SIGNOFF) sim signoff/channel.toml memory --corner tt --at temp=0,27,50,70
+	$(SIGNOFF) sim signoff/channel.toml memory --corner tt --at temp=0,27,50,70 --samples 0
 	$(PYTHON) doc/datasheet_plots.py --run $(RUN) --droop $(BUILD)/signoff/channel.sim.memory/spec/memory --out doc/datasheet
 	$(PYTHON) doc/datasheet_table.py $(RUN) > doc/datasheet_values.rst.new && mv doc/datasheet_values.rst.new doc/datasheet_values.rst
 

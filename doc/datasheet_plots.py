@@ -164,7 +164,7 @@ def plot_droop(droop_runs, out):
     for folder in sorted(Path(droop_runs).glob("tt*")):
         if "sample" in folder.name or "code" in folder.name:
             continue
-        found = re.search(r"_temp_(\d+)$", folder.name)
+        found = re.search(r"_temp_([0-9.]+)$", folder.name)
         temp = float(found.group(1)) if found else 27.0
         points.append((temp, figure(folder / "run.log", "droop_pct"), view(folder)))
     if len(points) < 3:

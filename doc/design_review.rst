@@ -34,7 +34,7 @@ to 19 they come from the CI run with the memory core extracted.
      - The sequencer waits 6 ticks after reset release and after VSTIM returns; the bias
        settles to 0.1% in 25 us; a VSTIM loss forces a new calibration; CAL_FAULT flags an
        end code.
-     - channel_750 and channel_100 release reset at the end of the VDD ramp at every corner and calibrate with the search on the comparator: no end code, mismatch worst -0.136% (channel_750, ss_cold). The run with VSTIM late is still to come (pending review_vstim_late).
+     - channel_750 and channel_100 release reset at the end of the VDD ramp at every corner and calibrate with the search on the comparator: no end code, mismatch worst -0.136% (channel_750, ss_cold). With VSTIM rising 200 us after the reset release, calibration starts 37.6 us after the VSTIM ramp ends and the interval gives 0.013 to 0.052% (rows vstim_late_wait and vstim_late_mismatch).
    * - 3
      - Fine loop with two integrators (X and the OTA charging C_f1/C_f2): 14 degrees at
        code 15 and 6 at code 2.
@@ -52,7 +52,7 @@ to 19 they come from the CI run with the memory core extracted.
      - A sign-only search leaves a one-sided residual of up to a full step.
      - degrades mismatch_750 margin, risks model_agreement
      - A half step is sourced into D during each trial, so the search rounds.
-     - Not covered yet: the rounding search is part of the search logic (pending search_logic and review_rounding).
+     - logic bench: errors at k + 0.05 and k + 0.95 steps of both signs from 0 to 16 round to the nearest code (row logic_bench, 0 failures). The channel runs with a test error of +4.0 and -8.25 steps end on TRIM -4, -5, -4 and 8, 9, 7 at tt, ss_cold and ff_hot, with -0.110 to 0.034% and -0.044 to -0.013% (rows offset_plus_mismatch and offset_minus_mismatch).
    * - 6
      - A gap or skew of 10 to 20 ns between the edges that bound the two phases changes
        one width and not the other; a break-before-make gap stalls the sink.
@@ -96,7 +96,7 @@ to 19 they come from the CI run with the memory core extracted.
        VDD; after a later vstim_ok rise the sequencer waits 20 ticks (the longest VSTIM
        ramp); RST_N must stay low until VSTIM has reached 4.5 V; stimulation is blocked
        while CAL_FAULT is high.
-     - vstim_ok bench: rises at 4.32 to 4.34 V of VSTIM over VDD 1.62 to 1.98 V at every corner (row vstim_ok_trip); sequencer bench covers the 20-tick wait and the CAL_FAULT block. With VREF absent vstim_ok reads VSTIM present (pending review_vref_absent).
+     - vstim_ok bench: rises at 4.32 to 4.34 V of VSTIM over VDD 1.62 to 1.98 V at every corner (row vstim_ok_trip); sequencer bench covers the 20-tick wait and the CAL_FAULT block. With VREF absent OK stays at 5.3e-05 V at most, and the VREF gate trips between 0.665 and 0.821 V over the core supply range (rows vstim_ok_no_vref, vstim_ok_vref_trip_low and vstim_ok_vref_trip_high).
 
 Review of the first whole channel
 ---------------------------------
@@ -194,8 +194,8 @@ project. Three faults came out; none failed a row at the time.
      - charge into the electrode during a brown-out, left to the system
      - The rule is stated as a number: VRET at most 0.3 V above VSTIM at every instant,
        collapse included.
-     - pending review_vstim_loss (a channel run with VSTIM lost and VRET following at the
-       largest allowed lag)
+     - rows vstim_loss_imbalance, vstim_loss_end_imbalance and
+       vstim_loss_end_no_lead_imbalance (rows 20 and 21 below)
    * - 19
      - For the half tick between LEAD and COARSE the coarse loop runs without its lead,
        at 25 degrees at ss_cold, and nothing judged that state.
@@ -211,3 +211,91 @@ loss and across restarts; the half tick without the lead settles the lead switch
 path; the thin side of the coarse switch stays above -0.16 V; no thin device above 1.59 V
 in the memory bench at any corner, the 1.62 V crossing included; the untrimmed error stays
 at 0.095% to 0.141% over ten samples at ff_hot.
+
+Review of the on-chip search and of the park block
+--------------------------------------------------
+
+Two more reviews worked cases through the later changes, each in a copy of the project
+with its own runs of the channel benches. The first took the on-chip search, the
+VREF-present gate of vstim_ok, the runs with VSTIM late and lost, and the compliance and
+logic benches. Its faults led to the park block and to the runs with a test error of the
+sink, and the second review took those, with the model. Figures in the last column come
+from the CI run with the memory core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The VSTIM-loss run lost VSTIM at tick 15 with VRET kept 0.3 V above it, the one
+       case where nothing can conduct. At tick 24, the end of the cathodic phase, ELEC
+       went to -0.43 V (tt) and -0.61 V with VRET falling together with VSTIM, and up to
+       8.3 nC moved while VSTIM was away.
+     - the row could not fail for the case it was written for
+     - Losses at tick 24 with both ends of the allowed VRET lead, at every corner. The row
+       now counts the charge by its sign against what the interval had delivered: every
+       case so far discharges the electrode.
+     - rows vstim_loss_imbalance, vstim_loss_end_imbalance and
+       vstim_loss_end_no_lead_imbalance: added imbalance at most -13.2, -24.8 and -24.9 nC over the corners (negative: the electrode discharged)
+   * - 21
+     - In the same loss at tick 24, X, the fine OTA input, D and the coarse gate followed
+       ELEC below ground, and thin devices saw 2.22 V (tt) and 2.42 V (ff_hot).
+     - breaks the 1.98 V rule while VSTIM is away
+     - A new block, park: ON gated by OK directly, a clamp from VDD that shorts ELEC to
+       VRET once VRET has fallen, and a weak pull-up on the OTA input while parked.
+     - rows vstim_loss_thin_stress, vstim_loss_end_thin_stress and
+       vstim_loss_end_no_lead_thin_stress: 1.861 V at most at tt and ss_cold; 2.020 V at ff_hot, the logic-edge overshoot of every ff_hot run (pending with thin_own_stress_750)
+   * - 22
+     - The channel runs end on trim 0 and -1, so a swap of trim bits 0 and 3 between the
+       logic and the trim cell passed every row (0.0349% instead of 0.0350%, tt).
+     - a wiring slip that CI could not see
+     - Channel runs with a test current of +4.0 and -8.25 steps drawn from D while the
+       trim is on, each at least a quarter step from a rounding boundary at every corner,
+       and the swap planted as a fault.
+     - rows offset_plus_mismatch and offset_minus_mismatch: -0.110 to 0.034% and -0.044 to -0.013%, TRIM -4, -5, -4 and 8, 9, 7 at tt, ss_cold and ff_hot; fault
+       channel_trim_bits_swapped, caught by offset_plus_mismatch (-0.87% at tt in a copy)
+   * - 23
+     - The VREF gate of vstim_ok trips at 0.665 to 0.821 V over the core supply range, and
+       its row saw only the corner's own supply.
+     - a spread the row hid
+     - The bench ramps VREF at VDD 1.62 V, the corner's supply and 1.98 V.
+     - rows vstim_ok_vref_trip_low and vstim_ok_vref_trip_high: 0.665 to 0.821 V over the corners
+   * - 24
+     - With ON gated by OK, a 2.5 us dip of VSTIM to 4.0 V at tick 15.1 turned the sink
+       off between two clock edges. The sequencer never saw it, ran the anodic phase in
+       full and left -2.05% in that interval (tt).
+     - unbalanced charge from a brief brown-out, with nothing flagged
+     - A low OK now clears the sequencer's synchroniser of vstim_ok at once, so every dip
+       parks the channel, shorts the electrode and forces a new calibration.
+     - row vstim_dip_mismatch (the interval after the new calibration): -0.158 to -0.127%, a new calibration 106.7, 106.7, 106.7 us after the dip at tt, ss_cold and ff_hot; logic
+       bench, VSTIM lost at every tick of a search
+   * - 25
+     - The clamp's gate has no more than VDD, so it does not conduct while ELEC and VRET
+       are above about 1 V, as with VREF absent and VRET at 2.7 V. Its cell and failure
+       note said that it shorts ELEC whenever VSTIM or VREF is missing.
+     - the documented behaviour was wrong
+     - Both now state the condition. Nothing relies on the clamp for shorting while VRET
+       is present.
+     - park cell and the failure note on the VSTIM loss
+   * - 26
+     - At code 15 the agreement row compares two simulations of the same held current, and
+       the trim is 0 at every corner, so the model's search replay and trim transfer were
+       never compared with the transistors.
+     - a row that could not fail for the reason it exists
+     - The model takes the bench's test current, and the runs with a test error print
+       their own agreement. The model note says what the agreement does not cover.
+     - rows offset_plus_agreement and offset_minus_agreement: 0.015 and 0.018 pp at their worst corner
+
+The cases that held: the comparator's decision reaches the logic well before the falling
+edge that takes it; the trim never changes while X integrates; a code change at any tick
+of a search restarts it cleanly; calibration ends 115 to 120 us after an unaligned reset
+release; the clamp leaks at most 7.2 pA into ELEC in operation and adds 148 to 167 fF;
+the regulation amplifier fault moves the model's row for the reason its patch gives;
+and the trim-bit swap is caught at every corner by hand analysis (-0.68% at ss_cold, the
+closest). Not checked by either review: slow VSTIM ramps with VSTIM late, a metastable
+comparator, the VREF gate under mismatch, and power-up with VREF late.

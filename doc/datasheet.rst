@@ -1,0 +1,248 @@
+dalstimbalance stimulator channel
+=================================
+
+dalstimbalance drives one stimulation electrode with cathodic-first biphasic current
+pulses of 50 to 750 uA in 50 uA steps. The anodic phase comes from a cascoded PMOS
+mirror of a 4-bit DAC. The cathodic phase is not a second mirror: a dual-loop current
+memory samples the anodic source just before every cathodic phase and plays the sampled
+current back into the electrode, so the two phases carry the same charge without any
+matching by size. A 5-bit signed trim, found on chip by a successive-approximation search
+on a comparator, removes what the memory leaves, and shorting the electrode to its return
+clears the remainder before the next interval. The channel is built on SKY130 for an
+implantable deep-brain or spinal-cord stimulation chip.
+
+Every figure in this datasheet comes from the sign-off run of CI unless the text says
+otherwise, at the three corners of the specification (tt at 27 C, ss_cold at 0 C with
+low supplies and high passives, ff_hot at 70 C with high supplies and low passives). The
+memory core is simulated from its drawn and extracted layout, every other block from its
+transistor schematic with estimated wire loads, and the sequencer from its RTL in Icarus
+through ngspice's d_cosim.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 18 58
+
+   * - Port
+     - Dir
+     - Range
+     - Notes
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - core: logic, memory, comparator latch, bias
+   * - VSTIM
+     - supply
+     - 4.5 to 5.5 V
+     - stimulation rail: source, output switches, level shifters, comparator preamplifier
+   * - VREF
+     - in
+     - 1.000 V
+     - reference for the bias and vstim_ok, seen through 1 kOhm on the bench
+   * - VRET
+     - inout
+     - 2.7 V
+     - return electrode bias; at most 0.3 V above VSTIM at every instant
+   * - ELEC
+     - inout
+     - 0.9 to 3.6 V
+     - working electrode (bench load 1 kOhm in series with 100 nF to VRET)
+   * - CLK
+     - in
+     - 200 kHz
+     - one tick is 5 us, an interval 200 ticks (1 ms)
+   * - RST_N
+     - in
+     - VDD logic
+     - asynchronous reset, active low
+   * - EN
+     - in
+     - VDD logic
+     - stimulation enable, taken between intervals
+   * - CODE[3:0]
+     - in
+     - 0 to 15
+     - amplitude in 50 uA steps, taken between intervals; 0 holds the channel idle
+   * - CAL_DONE
+     - out
+     - VDD logic
+     - high once the trim search of the present code has finished
+   * - CAL_FAULT
+     - out
+     - VDD logic
+     - high when the search ended on TRIM -16 or +15; no pulse runs while it is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Core supply VDD
+     - 1.62 to 1.98 V
+   * - Stimulation rail VSTIM
+     - 4.5 to 5.5 V
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 200 kHz
+   * - Electrode voltage ELEC
+     - 0.9 to 3.6 V, the swing of code 15 at 890 uA, its largest current over the
+       res_high_po spread (slow devices, low resistors, 0 C)
+
+Three supply rules must be kept by the chip around the channel:
+
+- RST_N stays low until VSTIM has reached 4.5 V and VREF is up. After the release the
+  sequencer waits 6 ticks for the bias to settle.
+- VRET is never more than 0.3 V above VSTIM, at power-up, in operation and when VSTIM
+  collapses. The anodic switch is a PMOS whose n-well sits on VSTIM, so a VRET held up
+  while VSTIM is low would forward-bias its drain junction and draw charge from the
+  electrode.
+- After a VSTIM loss, VSTIM must rise from the vstim_ok trip (4.2 V falling, 4.33 V
+  rising) to 4.5 V within 100 us, because the sequencer recalibrates 20 ticks after
+  vstim_ok returns.
+
+vstim_ok also holds the sequencer idle while VREF is missing (its trip is in the table
+below), so a missing reference parks the channel instead of calibrating a zero current.
+While vstim_ok is low, the park block turns the bias, DAC, memory and comparator off at
+once, without waiting for the sequencer's synchroniser, and a clamp powered from VDD
+shorts ELEC to VRET. The electrode then discharges into its return instead of being
+pulled below ground by a falling VRET.
+
+Operation
+---------
+
+An interval runs as follows, in ticks from its start:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Tick
+     - What happens
+   * - 0
+     - DAC, source and memory on. SX joins the source output Y to the memory node X, and
+       the coarse memory device is diode-connected through the cascode.
+   * - 2.5
+     - LEAD opens the coarse loop's lead capacitor, half a tick before the coarse hold.
+   * - 3
+     - Coarse hold. The fine loop corrects the residual at X.
+   * - 4.5
+     - Fine hold.
+   * - 5
+     - Trim on. SK closes, then SX opens and SD closes: the cathodic phase starts.
+   * - 25
+     - SK opens (interphase gap).
+   * - 29
+     - SA closes, then SD opens: the anodic phase starts.
+   * - 49
+     - SA opens. SS shorts ELEC to VRET until the interval ends, and everything but the
+       bias and the logic is off.
+
+CODE and EN are taken only between intervals, so a started interval always finishes.
+A new code is calibrated before the next interval, and a code change during a search
+restarts it.
+
+Calibration
+-----------
+
+Calibration runs after reset release, on every new code and after VSTIM returns, at the
+programmed code. It repeats ticks 0 to 4.5 of an interval and then runs five trials of
+two ticks each:
+
+#. At tick 5 the trim is switched on at its trial value, with a further half step
+   sourced into the memory drain so that the search rounds instead of truncating.
+#. SR holds X at VRET for half a tick, then X integrates the difference of the source
+   and the sink for one tick.
+#. The comparator is strobed at the end of that tick (ticks 7, 9, 11, 13 and 15). Half
+   a tick later the logic keeps or clears the trial bit and sets the next one, while SR
+   holds X at VRET again, so the trim never changes during an integration.
+#. CAL_DONE rises at tick 16. If the search ended on an end code, CAL_FAULT rises
+   instead, and no pulse runs until a new calibration clears it.
+
+The trim is offset binary: a fixed 16-step PMOS pedestal into the memory drain and
+TRIM + 16 NMOS steps out of it, one step being 1/400 of the programmed current. It
+covers an untrimmed sink error from -3.75% to +4% of the programmed current. From reset
+release, calibration takes 2 ticks of reset synchroniser, one tick to leave the wait, 6
+ticks of settling and 16 ticks of search.
+
+.. image:: datasheet/calibration.png
+
+The figure shows the search at code 15 at tt. X starts each trial at VRET (0 mV on the
+plot) and moves up while the sink, with its trial trim less the half step, draws less
+than the source. Each decision shows as a step of TRIM half a tick after its strobe.
+
+Electrical characteristics
+--------------------------
+
+The table gives each figure at the three corners of the sign-off run of CI. The model
+rows come from the Python model at the same corner (see the model's own note), everything
+else from transistors. The table and the plots below are written from that run by
+`doc/datasheet_table.py` and `doc/datasheet_plots.py` (`make datasheet`), and the droop
+against temperature from four runs of the memory bench at tt that the same target makes.
+
+.. include:: datasheet_values.rst
+
+Typical curves
+--------------
+
+One interval at code 15 at tt: the electrode current and the memory node X.
+
+.. image:: datasheet/interval.png
+
+Charge mismatch after calibration against code. The lines are the model at each corner,
+the points the transistor runs at codes 15 and 2.
+
+.. image:: datasheet/mismatch_code.png
+
+Held-current droop over a 120 us hold against temperature, code 15, tt.
+
+.. image:: datasheet/droop_temperature.png
+
+Source and sink current against the electrode voltage, each against its value at 2.7 V,
+code 15. The sink is held by the memory while ELEC is swept, the source is a DC mirror.
+
+.. image:: datasheet/output_current.png
+
+Layout
+------
+
+The memory core is the one drawn block: the coarse memory device with its hold
+capacitor, the fine pair with its mirror and the fine storage capacitors, in
+common-centroid order. It passes the kit's DRC and LVS, and every channel figure above
+is simulated with its extracted capacitance. The sequencer is placed and routed by the
+stock OpenROAD flow on sky130_fd_sc_hd.
+
+.. image:: memcell_layout.png
+
+Limitations
+-----------
+
+The figures that the channel does not meet are listed with their reason in the pending
+list of the sign-off configuration, which CI prints. At this release they are all
+thin-oxide stress rows at ff_hot, where VDD is 1.98 V, exactly the limit:
+
+- The kit's sky130_fd_sc_hd__buf_2 buffers between the logic and the analog blocks
+  overshoot their rail for under a nanosecond on every logic edge. The largest figure is
+  at the CLK input buffer.
+- Our own inverters fed from those buffers (the DAC's bit complements first) ring 20 to
+  40 mV above VDD on the same edges.
+
+At tt and ss_cold every thin device stays well inside 1.98 V, through power-up, a VSTIM
+loss and a VSTIM dip included.
+
+Two figures are not rows of the specification but are worth knowing. The model's
+estimate of held-current noise, from .noise of the memory while it samples, is 0.115%
+to 0.125% of the current (three sigma, model bench in the CI run), four times its share
+of the mismatch budget.
+The transistor runs cannot show it, because ngspice's devices are silent in transient.
+And after a short dip of VSTIM below the vstim_ok trip the channel parks and calibrates
+again as it should, but the first interval after that gives -0.13% to -0.16% against
++0.01% to +0.05% in an ordinary interval (vstim_dip and channel_750 in the CI run). In a
+separate run of vstim_dip at tt the held cathodic current matched an ordinary interval's
+and the anodic current was 0.17% higher, so the source drifts during that interval. The
+cause has not been found yet. The mismatch stays inside the specification.

@@ -13,9 +13,12 @@ before the next interval. The main figure is the charge mismatch after calibrati
 most 0.5% at 750 uA.
 
 Every block is hand-written SPICE in `cells/`, sized from gm/ID tables that
-`gmid/sweep.py` builds from ngspice sweeps. The sequencer is synthesisable
-SystemVerilog in `rtl/`, and runs beside the transistors in ngspice through d_cosim
-(Icarus) behind kit standard cells.
+`gmid/sweep.py` builds from ngspice sweeps. The sequencer with its trim search is
+synthesisable SystemVerilog in `rtl/`. It runs beside the transistors in ngspice through
+d_cosim (Icarus) behind kit standard cells, and goes through the stock OpenROAD flow on
+sky130_fd_sc_hd. A Python model in `model/`, fitted at every corner from block decks that
+it runs itself, predicts the mismatch at every code and is compared with the transistors
+at 750 uA. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -34,8 +37,9 @@ SystemVerilog in `rtl/`, and runs beside the transistors in ngspice through d_co
                                                               +-- SR -- VRET    ELEC -- SS -- VRET
                                                               '-- comparator (X against VRET) --> stim_ctrl
 
-   stim_ctrl (sequencer): CLK, RST_N, EN, CODE in; CAL_DONE, CAL_FAULT out; every switch through lshift
-   rail25: clamped 2.5 V rail for the isolation gates; vstim_ok: tells the sequencer VSTIM is up
+   stim_ctrl (sequencer and trim search): CLK, RST_N, EN, CODE in; CAL_DONE, CAL_FAULT out; every switch through lshift
+   rail25: clamped 2.5 V rail for the isolation gates; vstim_ok: tells the sequencer VSTIM and VREF are up
+   park: turns the analog blocks off and clamps ELEC to VRET from VDD while vstim_ok is low
 ```
 
 ## Results
@@ -46,43 +50,63 @@ memory core `memcell` is simulated from its layout's extraction wherever a bench
 it, and the other blocks from their schematics with estimated wire loads. Each row gives
 the worst figure over its corners or samples. Rows marked "own" are the project's rows for
 the design-review cases and the block budgets; the others are the locked rows of the
-specification.
+specification. The model rows are figures of the Python model, the logic rows come from the RTL in
+Icarus and the flow rows from the routed sequencer. In this run every row is met except
+the thin-oxide stress rows at ff_hot, which stand in `signoff/pending` with their reason.
+The run took 1519 s on 8 cores (`.ci/run` on a clean clone).
 
 | Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
 |---|---|---|---|---|---|---|
-| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05122 % at ss_cold | met |
-| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10538 % at tt | met |
+| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05129 % at ss_cold | met |
+| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10523 % at tt | met |
 | droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0722125 % at tt temp=70 | met |
-| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0733484 % at tt temp=70 sample 5 | met |
-| trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0498412 % at ff_hot | met |
-| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.0574605 % at tt sample 8 | met |
+| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0733477 % at tt temp=70 sample 5 | met |
+| trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0498424 % at ff_hot | met |
+| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.0563242 % at tt sample 8 | met |
 | source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.047055 % at ff_hot vstim=4.5 | met |
-| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.04166 % at ss_cold vstim=4.5 | met |
-| amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 749.584 uA at tt | met |
-| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 854.825 uA at ff_hot | met |
-| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | not measured | pending |
-| standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 28.993 uW at tt | met |
+| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0416324 % at ss_cold vstim=4.5 | met |
+| amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 749.583 uA at tt | met |
+| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 854.824 uA at ff_hot | met |
+| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | 117.554 us at ss_cold | met |
+| standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 29.816 uW at tt | met |
 | bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 82.98 deg at ff_hot | met |
 | fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 89.01 deg at ss_cold | met |
 | cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 75.72 deg at ff_hot | met |
 | buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 80.2 deg at ff_hot | met |
 | bias_startup | startup.settle_us | tt, ss_cold, ff_hot | schematic | <= 50 us | 0.374 us at ss_cold | met |
-| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | not measured | pending |
-| model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | not run | stretch, not judged |
-| model_spread | model.mismatch_750_pct | tt, 10 mismatch samples | model | -0.5 to 0.5 % | not run | stretch, not judged |
-| logic_bench | logic.failures | tt | RTL | <= 0 | not measured | pending |
-| logic_reset | logic.reset_unknowns | tt | RTL | <= 0 | not measured | pending |
-| flow_violations | flow.route_violations | tt | routed | <= 0 | not measured | pending |
-| flow_setup_slow | flow.setup_slack_slow_ns | tt | routed | >= 0 ns | not measured | pending |
-| flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | not measured | pending |
-| flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
-| flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | not measured | pending |
-| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0693 V at ff_hot | pending |
-| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0685 V at ff_hot | pending |
-| powerup_charge_750 (own) | channel_750.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00028 nC at ss_cold | met |
-| powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00032 nC at ff_hot | met |
-| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.71 ns at ff_hot | met |
-| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.63 ns at ff_hot | met |
+| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01511 pp at tt | met |
+| model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.15381 % at tt | stretch, not judged |
+| model_spread | model.mismatch_750_pct | tt, 10 mismatch samples | model | -0.5 to 0.5 % | -0.1221903 % at tt, 3sigma of 10 samples | stretch, not judged |
+| logic_bench | logic.failures | tt | RTL | <= 0 | 0 at tt | met |
+| logic_reset | logic.reset_unknowns | tt | RTL | <= 0 | 0 at tt | met |
+| flow_violations | flow.route_violations | tt | routed | <= 0 | 0 at tt | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | tt | routed | >= 0 ns | 1497.23 ns at tt | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | 0.8449 ns at tt | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | 1498.955 ns at tt | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | 0.2351 ns at tt | met |
+| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
+| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
+| powerup_charge_750 (own) | channel_750.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00072 nC at ss_cold | met |
+| powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00068 nC at tt | met |
+| vstim_late_mismatch (own) | vstim_late.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05209 % at ss_cold | met |
+| vstim_late_wait (own) | vstim_late.cal_after_vstim_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 30 us | 37.553 us at tt | met |
+| vstim_loss_imbalance (own) | vstim_loss.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -13.22353 nC at ss_cold | met |
+| vstim_loss_end_imbalance (own) | vstim_loss_end.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.76621 nC at ss_cold | met |
+| vstim_loss_end_no_lead_imbalance (own) | vstim_loss_end_no_lead.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.87913 nC at ss_cold | met |
+| vstim_loss_thin_stress (own) | vstim_loss.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
+| vstim_loss_end_thin_stress (own) | vstim_loss_end.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
+| vstim_loss_end_no_lead_thin_stress (own) | vstim_loss_end_no_lead.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
+| thin_own_stress_750 (own) | channel_750.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
+| offset_plus_mismatch (own) | offset_plus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.10953 % at ff_hot | met |
+| offset_minus_mismatch (own) | offset_minus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.04352 % at ff_hot | met |
+| model_codes (own) | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.15381 % at tt | met |
+| offset_plus_agreement (own) | offset_plus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01459 pp at tt | met |
+| offset_minus_agreement (own) | offset_minus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01788 pp at tt | met |
+| vstim_dip_mismatch (own) | vstim_dip.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.15833 % at ff_hot | met |
+| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.49 ns at ff_hot | met |
+| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.89 ns at ff_hot | met |
+| sink_compliance (own) | output_curve.sink_compliance_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.9 V | 0.349333 V at ff_hot | met |
+| source_compliance (own) | output_curve.source_compliance_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 3.6 V | 3.73733 V at ss_cold | met |
 | regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 0.2 V | 0.40836 V at ss_cold | met |
 | coarse_stability (own) | loops.coarse_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 53.26 deg at ss_cold | met |
 | coarse_stability_lead_open (own) | loops.coarse_nolead_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 20 deg | 30.06 deg at ss_cold | met |
@@ -101,8 +125,11 @@ specification.
 | trim_bottom_c1 (own) | trim.trim_bottom_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0208388 step at tt | met |
 | trim_half (own) | trim.trim_half_step | tt, ss_cold, ff_hot | schematic | 0.4 to 0.6 step | 0.538951 step at ss_cold | met |
 | droop_code1 (own) | memory.droop_pct | tt, ss_cold, ff_hot, temp 70, code 1 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.121291 % at ff_hot code=1 temp=70 | met |
-| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.025 % | 0.00747093 % at tt | met |
-| vstim_ok_trip (own) | vstim_ok.trip_up_v | tt, ss_cold, ff_hot | schematic | 3.9 to 4.45 V | 4.337478 V at ss_cold | met |
+| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.025 % | 0.00868804 % at ss_cold | met |
+| vstim_ok_trip (own) | vstim_ok.trip_up_v | tt, ss_cold, ff_hot | schematic | 3.9 to 4.45 V | 4.337448 V at ss_cold | met |
+| vstim_ok_no_vref (own) | vstim_ok.ok_no_vref_v | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 5.250221e-05 V at ff_hot | met |
+| vstim_ok_vref_trip_low (own) | vstim_ok.vref_trip_min_v | tt, ss_cold, ff_hot | schematic | >= 0.5 V | 0.6653548 V at ff_hot | met |
+| vstim_ok_vref_trip_high (own) | vstim_ok.vref_trip_max_v | tt, ss_cold, ff_hot | schematic | <= 0.9 V | 0.8207282 V at ss_cold | met |
 | sequencer (own) | sequencer.failures | tt | RTL | <= 0 | 0 at tt | met |
 | bias_standby (own) | bias_op.standby_ua | tt, ss_cold, ff_hot | schematic | <= 20 uA | 17.9662 uA at ff_hot | met |
 | dac_dnl (own) | dac_codes.dnl_max_lsb | tt, ss_cold, ff_hot | schematic | <= 0.5 LSB | 0.0976966 LSB at ss_cold | met |
@@ -158,32 +185,17 @@ list:
     make check
 
 Both commands install the Python packages they need (`requirements.txt`). The machine
-must have ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`
-and `signoff`.
+must have ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, the stock
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and
+`signoff`. `make flow` takes the sequencer through the flow into `build/flow`
+(`doc/flow.rst`), and `make datasheet` rebuilds the datasheet's plots and table.
 
 ## Using the channel
 
-| Port | Dir | Range | Notes |
-|---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | core, logic, memory, comparator latch |
-| VSTIM | supply | 4.5 to 5.5 V | source, output switches, level shifters, comparator preamplifier |
-| VREF | in | 1.000 V | reference, seen through 1 kOhm on the bench |
-| VRET | inout | 2.7 V | return electrode bias; at most 0.3 V above VSTIM at every instant (see below) |
-| ELEC | inout | 0.9 to 3.6 V | working electrode |
-| CLK | in | 200 kHz | one tick is 5 us, an interval 200 ticks |
-| RST_N | in | VDD logic | asynchronous reset, active low; must stay low until VSTIM has reached 4.5 V and VREF is up |
-| EN | in | VDD logic | stimulation enable, taken between intervals |
-| CODE[3:0] | in | 0 to 15 | amplitude, 50 uA a step, taken between intervals; 0 holds the channel idle |
-| TRIM[4:0] | in | two's complement | trim pins, until the on-chip search drives them |
-| CAL_DONE | out | VDD logic | high once calibration has finished |
-| CAL_FAULT | out | VDD logic | high when the search ended on -16 or +15; no pulse runs while it is high |
-
-A started interval always finishes, shorting included, whatever CODE and EN do; a new
-code is calibrated before the next interval, and a code change during calibration
-restarts it. After reset the sequencer waits 6 ticks, then calibrates (16 ticks). When
-VSTIM drops below the vstim_ok trip point (4.2 V) everything is parked at once; once it
-is back the sequencer waits 20 ticks, so VSTIM must rise from the trip point to 4.5 V
-within 100 us, and then calibrates again.
+The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, the timing of
+an interval and of calibration, the electrical characteristics of the CI run and the
+typical curves. `make datasheet` rebuilds its plots and its table of characteristics
+from the last `make signoff` run.
 
 The return bias VRET must never be more than 0.3 V above VSTIM, at power-up, in
 operation and when VSTIM collapses, so a VRET source with decoupling must discharge as
@@ -203,24 +215,10 @@ carries well under 1 pC.
 
 ## How it works
 
-The timing of one interval, in ticks from its start:
-
-| Tick | What happens |
-|---|---|
-| 0 | DAC, source and memory on; SX joins Y to X; the coarse memory M_c is diode-connected through the cascode; C_f1 and C_f2 are held at the fine OTA's common mode (FRST) |
-| 2.5 | LEAD opens: the coarse loop loses its lead capacitor and settles out the lead switch's charge |
-| 3 | coarse hold; FRST released, the fine loop corrects the residual at X |
-| 4.5 | fine hold |
-| 5 | trim on; SK closes, then SX opens and SD closes a few ns later (cathodic phase) |
-| 25 | SK opens (gap) |
-| 29 | SA closes, then SD opens a few ns later (anodic phase) |
-| 49 | SA opens; SS shorts ELEC to VRET, SD parks Y and SR parks X at VRET; all but the bias and the logic off |
-
-Calibration repeats ticks 0 to 4.5, then runs five trials of two ticks: the trial code
-with an extra half step sourced into D, X reset to VRET for half a tick, one tick of
-integration of source minus sink on X, and a strobe of the comparator at the end of it.
-The trim is offset binary: a fixed 16-step PMOS pedestal into D and TRIM + 16 NMOS
-steps out of it, one step being 1/400 of the programmed current.
+The datasheet describes an interval and a calibration tick by tick. The search runs on
+chip in `rtl/stim_ctrl.sv`: five trials of two ticks, each with a half step added so that
+the search rounds, decisions taken half a tick after each strobe while X is held at VRET,
+and CAL_FAULT when the search ends on an end code.
 
 Departures from the plan, each with its reason:
 
@@ -251,8 +249,14 @@ Departures from the plan, each with its reason:
   from 7 to 7.5 of its trial and the X reset from 7.5 to 8, so that a strobe and a reset
   never share an edge. CAL_DONE rises at tick 16.
 - vstim_ok compares a res_high_po divider of VSTIM with VREF instead of a plain inverter,
-  so its trip point no longer follows VDD (second review of the plan, case 3).
+  so its trip point no longer follows VDD (second review of the plan, case 3), and it
+  also holds OK low while VREF is absent, with a long nfet on VREF against a weak pull-up.
 - The clamped 2.5 V rail is a block of its own, rail25.
+- A block the plan does not have, park, gates ON with vstim_ok directly and clamps ELEC
+  to VRET from VDD while vstim_ok is low. Without it a VSTIM loss at the end of a
+  cathodic phase pulled ELEC and the parked memory below ground and put up to 2.42 V
+  across thin devices (`doc/failures/vstim-loss-stress.rst`).
+- The TRIM pins are gone: the trim comes from the on-chip search only.
 
 The design review of the plan and its cases, with the run that covers each, is in
 `doc/design_review.rst`; every design failure met on the way has a short note in
@@ -264,10 +268,12 @@ The design review of the plan and its cases, with the run that covers each, is i
 |---|---|
 | cells/ | one subcircuit a block; sink.sp, channel_core.sp and channel.sp above them |
 | layout/ | the gdstk script of the drawn memory core (`make layout`) and its plot |
-| rtl/stim_ctrl.sv | the sequencer |
-| benches/ | ngspice decks, the channel bench (channel.py) and the measurements (measure.py) |
+| rtl/stim_ctrl.sv | the sequencer and the trim search |
+| benches/ | ngspice decks, the channel bench (channel.py), the logic, flow and model benches and the measurements (measure.py) |
+| model/ | the Python model of the channel's mismatch, fitted from block decks that it runs (`doc/model.rst`) |
+| flow/ | the script, settings and constraints of the stock OpenROAD flow of the sequencer |
 | gmid/ | gm/ID sweeps and look-up |
 | signoff/ | channel.toml, the locked channel.limits.toml, memcell.toml (the drawn core) and the pending list |
 | crossings/ | the crossing runs outside CI (`make crossings`), recorded in doc/crossings.rst |
-| tests/ | the project's own tests; cases/ holds inputs written here |
-| doc/ | design review, failure notes, plots |
+| tests/ | the project's own tests and the Icarus testbenches (rtl/); cases/ holds inputs written here |
+| doc/ | datasheet, design review, failure notes, model and flow notes, plots |
