@@ -258,7 +258,7 @@ from the CI run with the memory core extracted.
        trim is on, each at least a quarter step from a rounding boundary at every corner,
        and the swap planted as a fault.
      - rows offset_plus_mismatch and offset_minus_mismatch: -0.110 to 0.034% and -0.044 to -0.013%, TRIM -4, -5, -4 and 8, 9, 7 at tt, ss_cold and ff_hot; fault
-       channel_trim_bits_swapped, caught by offset_plus_mismatch (-0.87% at tt in a copy)
+       channel_trim_bits_swapped, caught by offset_plus_mismatch at every corner (-1.05% to -1.34%)
    * - 23
      - The VREF gate of vstim_ok trips at 0.665 to 0.821 V over the core supply range, and
        its row saw only the corner's own supply.
@@ -272,7 +272,7 @@ from the CI run with the memory core extracted.
      - unbalanced charge from a brief brown-out, with nothing flagged
      - A low OK now clears the sequencer's synchroniser of vstim_ok at once, so every dip
        parks the channel, shorts the electrode and forces a new calibration.
-     - row vstim_dip_mismatch (the interval after the new calibration): -0.158 to -0.127%, a new calibration 106.7, 106.7, 106.7 us after the dip at tt, ss_cold and ff_hot; logic
+     - row vstim_dip_mismatch (the interval after the new calibration): -0.158 to -0.127%, a new calibration 106.7 us after the dip at every corner; logic
        bench, VSTIM lost at every tick of a search
    * - 25
      - The clamp's gate has no more than VDD, so it does not conduct while ELEC and VRET
@@ -295,7 +295,6 @@ The cases that held: the comparator's decision reaches the logic well before the
 edge that takes it; the trim never changes while X integrates; a code change at any tick
 of a search restarts it cleanly; calibration ends 115 to 120 us after an unaligned reset
 release; the clamp leaks at most 7.2 pA into ELEC in operation and adds 148 to 167 fF;
-the regulation amplifier fault moves the model's row for the reason its patch gives;
-and the trim-bit swap is caught at every corner by hand analysis (-0.68% at ss_cold, the
-closest). Not checked by either review: slow VSTIM ramps with VSTIM late, a metastable
+and the regulation amplifier fault moves the model's row for the reason its patch gives
+(row model_codes with the fault: -1.35% to +1.43% over the corners in CI). Not checked by either review: slow VSTIM ramps with VSTIM late, a metastable
 comparator, the VREF gate under mismatch, and power-up with VREF late.
