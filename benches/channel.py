@@ -17,10 +17,10 @@ TICK = 5e-6
 VRET = 2.7
 VSTIM_RAMP = 5e-6
 VDD_RAMP = 10e-6
-# Clock rises at 2.5 us + n ticks. From the reset release the sequencer needs two
-# edges to leave reset, one more to start, and six ticks of settling, so with the
-# release at 15 us calibration tick 0 falls on 52.5 us.
-CAL_START = 52.5e-6
+# Clock rises at 2.5 us + n ticks. From the reset release vstim_ok needs three edges to
+# reach the sequencer, one more to start it, and six ticks of settling, so with the
+# release at 15 us calibration tick 0 falls on 57.5 us.
+CAL_START = 57.5e-6
 # vstim_ok settles as VDD comes up, and the sequencer counts its wait from the later of
 # the reset release and vstim_ok, so calibration may start a tick either side of plan.
 CAL_LATE = 1

@@ -215,11 +215,13 @@ at 0.095% to 0.141% over ten samples at ff_hot.
 Review of the on-chip search and of the park block
 --------------------------------------------------
 
-Two more reviews worked cases through the later changes, each in a copy of the project
-with its own runs of the channel benches. The first took the on-chip search, the
-VREF-present gate of vstim_ok, the runs with VSTIM late and lost, and the compliance and
-logic benches. Its faults led to the park block and to the runs with a test error of the
-sink, and the second review took those, with the model. Figures in the last column come
+Three more reviews worked cases through the later changes, each in a copy of the
+project with its own runs. The first took the on-chip search, the VREF-present gate of
+vstim_ok, the runs with VSTIM late and lost, and the compliance and logic benches. Its
+faults led to the park block and to the runs with a test error of the sink, and the
+second review took those, with the model. The third took the asynchronous clear of the
+vstim_ok synchroniser that came out of the second, in Icarus and the flow only (rows 27
+to 30). Figures in the last column come
 from the CI run with the memory core extracted.
 
 .. list-table::
@@ -291,10 +293,41 @@ from the CI run with the memory core extracted.
        their own agreement. The model note says what the agreement does not cover.
      - rows offset_plus_agreement and offset_minus_agreement: 0.015 and 0.018 pp at their worst corner
 
+   * - 27
+     - The cleared synchroniser of vstim_ok fed 34 registers of the sequencer directly,
+       among them every switch drive. A clear landing within 2.5 ns (slow) or 0.8 ns
+       (fast) of a rising edge could reach some of them and not others.
+     - a tick of disorder or a metastable switch drive after a dip at the wrong moment
+     - A third flop without the clear, so the sequencer only ever sees a clocked level.
+       The sequencer parks one edge later, while the park block still turns the analog
+       blocks off at once.
+     - logic bench and sequencer bench (search start one edge later, every loss and dip
+       case parked); no gate-level simulation with delays was run
+   * - 28
+     - The flow times the clear of that synchroniser against the assumed input delay, and
+       the constraints described vstim_ok as an input that only lands in a synchroniser.
+     - a timing report that says nothing about the new path
+     - The constraints and the flow note describe the clear and why the third flop makes
+       its timing irrelevant. No check for paths through a clear was added.
+     - flow note; flow bench (0 violations, hold slack 0.24 ns at the fast corner)
+   * - 29
+     - A dip of vstim_ok within the first two ticks after reset release gets the 6-tick
+       settling wait, not the 20-tick ramp wait.
+     - low: VSTIM is up by the supply rule, and the 20-tick wait after reset would break
+       the calibration time
+     - Kept and stated in the RTL.
+     - sequencer bench, reset released with vstim_ok low
+   * - 30
+     - No logic test applied a dip of vstim_ok shorter than a tick.
+     - the new behaviour was covered by the ngspice dip run only
+     - The sequencer bench applies a 3 ns dip in the middle of a cathodic tick and checks
+       the park and the ramp wait (the RTL before the change fails it).
+     - row sequencer
+
 The cases that held: the comparator's decision reaches the logic well before the falling
 edge that takes it; the trim never changes while X integrates; a code change at any tick
 of a search restarts it cleanly; calibration ends 115 to 120 us after an unaligned reset
 release; the clamp leaks at most 7.2 pA into ELEC in operation and adds 148 to 167 fF;
 and the regulation amplifier fault moves the model's row for the reason its patch gives
-(row model_codes with the fault: -1.35% to +1.43% over the corners in CI). Not checked by either review: slow VSTIM ramps with VSTIM late, a metastable
+(row model_codes with the fault: -1.35% to +1.43% over the corners in CI). Not checked by these reviews: slow VSTIM ramps with VSTIM late, a metastable
 comparator, the VREF gate under mismatch, and power-up with VREF late.

@@ -105,7 +105,12 @@ RTL changes.
 The inputs come from pads and from the analog core through kit buffers. cmp is the
 comparator's decision on a strobe that the block launches at a rising edge, and the
 search samples it at the following falling edge. The other inputs are asynchronous and go
-into two-flop synchronisers, where a timing miss costs a tick at most. A fifth of the
+into two-flop synchronisers, where a timing miss costs a tick at most. vstim_ok also
+clears the first two flops of its synchroniser directly, at any moment, so the flow's
+recovery and removal checks on that clear are met only against the assumed input delay
+and say nothing. The RTL keeps the clear out of the sequencer with a third flop that has
+no clear, so the sequencer only ever sees a clocked level. No check in the flow bench
+looks for paths that run through a clear. A fifth of the
 period covers the pads, the analog core and the slowest decision of the comparator. The
 5 ns minimum is shorter than the strobe's own path out to the comparator and back as cmp.
 The outputs drive kit buffers into level shifters and the comparator, and none of those

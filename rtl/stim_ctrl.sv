@@ -91,14 +91,20 @@ module stim_ctrl (
       {en_sync, en_meta} <= {en_meta, en};
     end
 
-  // vstim_ok clears its synchroniser at once and is released through it. The analog
+  // vstim_ok clears its first two flops at once and is released through them. The analog
   // blocks turn off on any low pulse of OK, however short, so the sequencer must see
-  // every one and park and calibrate again.
-  logic ok_meta, ok_sync, ok_clear_n;
+  // every one and park and calibrate again. A third flop without the clear hands the
+  // sequencer a clocked level: a clear that lands just before an edge must never reach
+  // some of its registers and not others.
+  logic ok_meta, ok_held, ok_sync, ok_clear_n;
   assign ok_clear_n = rst_n & vstim_ok;
   always_ff @(posedge clk or negedge ok_clear_n)
-    if (!ok_clear_n) {ok_sync, ok_meta} <= 2'b00;
-    else {ok_sync, ok_meta} <= {ok_meta, 1'b1};
+    if (!ok_clear_n) {ok_held, ok_meta} <= 2'b00;
+    else {ok_held, ok_meta} <= {ok_meta, 1'b1};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ok_sync <= 1'b0;
+    else ok_sync <= ok_held;
 
   // Sequencer
   state_t state, state_next;
@@ -122,8 +128,9 @@ module stim_ctrl (
     if (!ok_sync) begin
       // VSTIM lost: park everything, and once it is back give it the longest ramp time
       // before calibrating. Before the first rise after reset only the settling wait
-      // applies, because vstim_ok itself settles with the core supply; RST_N must stay
-      // low until VSTIM is up.
+      // applies, because vstim_ok itself settles with the core supply and the 20-tick
+      // wait would break the calibration time. RST_N must stay low until VSTIM is up, so
+      // a dip in the first ticks after the release gets the settling wait only.
       state_next = WAIT;
       tick_next = '0;
       calibrated_next = 1'b0;

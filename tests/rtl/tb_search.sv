@@ -221,7 +221,7 @@ module tb_search;
     rst_n = 1'b1;
     released = $realtime;
     base = edges;
-    expect_search(target, base + 8, 40, label);
+    expect_search(target, base + 9, 40, label);
     check(done_at - released <= 150000.0,
           $sformatf("%s: CAL_DONE %0.1f us after reset release", label, (done_at - released) / 1000.0));
   endtask
@@ -358,13 +358,14 @@ module tb_search;
       ticks(5);
       check(cal_done === 1'b0 && on === 1'b0 && trim_on === 1'b0,
             $sformatf("VSTIM lost at search tick %0d: not parked", t));
-      // vstim_ok clears its synchroniser at once, so no search finishes after the loss
-      check(searches - count == 0,
+      // vstim_ok reaches the sequencer at the second edge after the loss, so only a search
+      // in its last tick still finishes, and it is parked at once
+      check(searches - count == (t == 15 ? 1 : 0),
             $sformatf("VSTIM lost at search tick %0d: %0d searches finished", t, searches - count));
       error_steps[first] = -error_steps[first];
       vstim_ok = 1'b1;
       base = edges;
-      expect_search(first, base + 22, 60, $sformatf("VSTIM back after loss at search tick %0d", t));
+      expect_search(first, base + 23, 60, $sformatf("VSTIM back after loss at search tick %0d", t));
     end
 
     // VSTIM loss while idle, in a pulse and with CAL_FAULT high
@@ -375,7 +376,7 @@ module tb_search;
     error_steps[code] = 7.95;
     vstim_ok = 1'b1;
     base = edges;
-    expect_search(code, base + 22, 60, "VSTIM back after loss while idle");
+    expect_search(code, base + 23, 60, "VSTIM back after loss while idle");
 
     en = 1'b1;
     pulse = pulse_edge;
@@ -388,7 +389,7 @@ module tb_search;
     error_steps[code] = -7.05;
     vstim_ok = 1'b1;
     base = edges;
-    expect_search(code, base + 22, 60, "VSTIM back after loss in a pulse");
+    expect_search(code, base + 23, 60, "VSTIM back after loss in a pulse");
     stop_pulses();
 
     launch(25.0, first, base);
@@ -398,7 +399,7 @@ module tb_search;
     error_steps[first] = 0.95;
     vstim_ok = 1'b1;
     base = edges;
-    expect_search(first, base + 22, 60, "VSTIM back with CAL_FAULT high");
+    expect_search(first, base + 23, 60, "VSTIM back with CAL_FAULT high");
     check(cal_fault === 1'b0, "CAL_FAULT not cleared by the search after VSTIM returned");
 
     // Reset during every tick of a search
@@ -408,7 +409,7 @@ module tb_search;
       reset_search(first, 12.95 - t, t * 290.0, $sformatf("reset at search tick %0d", t));
     end
 
-    check(searches == 209, $sformatf("%0d searches finished, expected 209", searches));
+    check(searches == 210, $sformatf("%0d searches finished, expected 210", searches));
     $display("failures = %0d", failures);
     $finish;
   end

@@ -277,6 +277,25 @@ module tb_stim_ctrl;
     end
     check($realtime - start >= 20 * TICK, "calibration started before the VSTIM ramp wait");
 
+    // A 3 ns dip of vstim_ok in the middle of a cathodic tick: parked by the second edge,
+    // then a new calibration after the ramp wait
+    wait_cal_done(80, waited);
+    next_interval(400, found);
+    ticks(10);
+    #(TICK / 2);
+    vstim_ok = 1'b0;
+    #3;
+    vstim_ok = 1'b1;
+    start = $realtime;
+    ticks(2);
+    check(!on && ss && sd && sr && !cal_done, "not parked after a 3 ns dip of vstim_ok");
+    waited = 0;
+    while (!coarse && waited < 100) begin
+      ticks(1);
+      waited++;
+    end
+    check($realtime - start >= 20 * TICK, "calibration after a 3 ns dip started before the ramp wait");
+
     // Reset released while vstim_ok is still low, as when it settles with the core supply:
     // the settling wait once it rises
     rst_n = 1'b0;
