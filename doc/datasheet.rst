@@ -166,9 +166,10 @@ two ticks each:
 
 The trim is offset binary: a fixed 16-step PMOS pedestal into the memory drain and
 TRIM + 16 NMOS steps out of it, one step being 1/400 of the programmed current. It
-covers an untrimmed sink error from -3.75% to +4% of the programmed current. From reset
-release, calibration takes 2 ticks of reset synchroniser, one tick to leave the wait, 6
-ticks of settling and 16 ticks of search.
+covers an untrimmed sink error from -3.75% to +4% of the programmed current. After reset
+release, vstim_ok takes three clock edges through its synchroniser, the sequencer one
+more to leave its wait, then 6 ticks of settling and 16 of search, so CAL_DONE rises
+about 122.5 us after the release (the calibration time in the table below).
 
 .. image:: datasheet/calibration.png
 
@@ -241,7 +242,7 @@ to 0.125% of the current (three sigma, model bench in the CI run), four times it
 of the mismatch budget.
 The transistor runs cannot show it, because ngspice's devices are silent in transient.
 And after a short dip of VSTIM below the vstim_ok trip the channel parks and calibrates
-again as it should, but the first interval after that gives -0.13% to -0.16% against
+again as it should, but the first interval after that gives -0.14% to -0.18% against
 +0.01% to +0.05% in an ordinary interval (vstim_dip and channel_750 in the CI run). In a
 separate run of vstim_dip at tt the held cathodic current matched an ordinary interval's
 and the anodic current was 0.17% higher, so the source drifts during that interval. The

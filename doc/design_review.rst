@@ -34,7 +34,7 @@ to 19 they come from the CI run with the memory core extracted.
      - The sequencer waits 6 ticks after reset release and after VSTIM returns; the bias
        settles to 0.1% in 25 us; a VSTIM loss forces a new calibration; CAL_FAULT flags an
        end code.
-     - channel_750 and channel_100 release reset at the end of the VDD ramp at every corner and calibrate with the search on the comparator: no end code, mismatch worst -0.136% (channel_750, ss_cold). With VSTIM rising 200 us after the reset release, calibration starts 37.6 us after the VSTIM ramp ends and the interval gives 0.013 to 0.052% (rows vstim_late_wait and vstim_late_mismatch).
+     - channel_750 and channel_100 release reset at the end of the VDD ramp at every corner and calibrate with the search on the comparator: no end code, mismatch worst -0.136% (channel_750, ss_cold). With VSTIM rising 200 us after the reset release, calibration starts 42.6 us after the VSTIM ramp ends and the interval gives 0.013 to 0.052% (rows vstim_late_wait and vstim_late_mismatch).
    * - 3
      - Fine loop with two integrators (X and the OTA charging C_f1/C_f2): 14 degrees at
        code 15 and 6 at code 2.
@@ -52,7 +52,7 @@ to 19 they come from the CI run with the memory core extracted.
      - A sign-only search leaves a one-sided residual of up to a full step.
      - degrades mismatch_750 margin, risks model_agreement
      - A half step is sourced into D during each trial, so the search rounds.
-     - logic bench: errors at k + 0.05 and k + 0.95 steps of both signs from 0 to 16 round to the nearest code (row logic_bench, 0 failures). The channel runs with a test error of +4.0 and -8.25 steps end on TRIM -4, -5, -4 and 8, 9, 7 at tt, ss_cold and ff_hot, with -0.110 to 0.034% and -0.044 to -0.013% (rows offset_plus_mismatch and offset_minus_mismatch).
+     - logic bench: errors at k + 0.05 and k + 0.95 steps of both signs from 0 to 16 round to the nearest code (row logic_bench, 0 failures). The channel runs with a test error of +4.0 and -8.25 steps end on TRIM -4, -5, -4 and 8, 9, 7 at tt, ss_cold and ff_hot, with -0.107 to 0.035% and -0.044 to -0.012% (rows offset_plus_mismatch and offset_minus_mismatch).
    * - 6
      - A gap or skew of 10 to 20 ns between the edges that bound the two phases changes
        one width and not the other; a break-before-make gap stalls the sink.
@@ -259,7 +259,7 @@ from the CI run with the memory core extracted.
      - Channel runs with a test current of +4.0 and -8.25 steps drawn from D while the
        trim is on, each at least a quarter step from a rounding boundary at every corner,
        and the swap planted as a fault.
-     - rows offset_plus_mismatch and offset_minus_mismatch: -0.110 to 0.034% and -0.044 to -0.013%, TRIM -4, -5, -4 and 8, 9, 7 at tt, ss_cold and ff_hot; fault
+     - rows offset_plus_mismatch and offset_minus_mismatch: -0.107 to 0.035% and -0.044 to -0.012%, TRIM -4, -5, -4 and 8, 9, 7 at tt, ss_cold and ff_hot; fault
        channel_trim_bits_swapped, caught by offset_plus_mismatch at every corner (-1.05% to -1.34%)
    * - 23
      - The VREF gate of vstim_ok trips at 0.665 to 0.821 V over the core supply range, and
@@ -274,7 +274,7 @@ from the CI run with the memory core extracted.
      - unbalanced charge from a brief brown-out, with nothing flagged
      - A low OK now clears the sequencer's synchroniser of vstim_ok at once, so every dip
        parks the channel, shorts the electrode and forces a new calibration.
-     - row vstim_dip_mismatch (the interval after the new calibration): -0.158 to -0.127%, a new calibration 106.7 us after the dip at every corner; logic
+     - row vstim_dip_mismatch (the interval after the new calibration): -0.176 to -0.144%, a new calibration 111.7 us after the dip at every corner; logic
        bench, VSTIM lost at every tick of a search
    * - 25
      - The clamp's gate has no more than VDD, so it does not conduct while ELEC and VRET
@@ -291,7 +291,7 @@ from the CI run with the memory core extracted.
      - a row that could not fail for the reason it exists
      - The model takes the bench's test current, and the runs with a test error print
        their own agreement. The model note says what the agreement does not cover.
-     - rows offset_plus_agreement and offset_minus_agreement: 0.015 and 0.018 pp at their worst corner
+     - rows offset_plus_agreement and offset_minus_agreement: 0.015 and 0.019 pp at their worst corner
 
    * - 27
      - The cleared synchroniser of vstim_ok fed 34 registers of the sequencer directly,

@@ -53,12 +53,12 @@ the design-review cases and the block budgets; the others are the locked rows of
 specification. The model rows are figures of the Python model, the logic rows come from the RTL in
 Icarus and the flow rows from the routed sequencer. In this run every row is met except
 the thin-oxide stress rows at ff_hot, which stand in `signoff/pending` with their reason.
-The run took 1519 s on 8 cores (`.ci/run` on a clean clone).
+The run took 1391 s on 8 cores (`.ci/run` on a clean clone).
 
 | Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
 |---|---|---|---|---|---|---|
-| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05129 % at ss_cold | met |
-| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10523 % at tt | met |
+| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05208 % at ss_cold | met |
+| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10535 % at tt | met |
 | droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0722125 % at tt temp=70 | met |
 | droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0733477 % at tt temp=70 sample 5 | met |
 | trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0498424 % at ff_hot | met |
@@ -67,44 +67,44 @@ The run took 1519 s on 8 cores (`.ci/run` on a clean clone).
 | sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0416324 % at ss_cold vstim=4.5 | met |
 | amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 749.583 uA at tt | met |
 | amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 854.824 uA at ff_hot | met |
-| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | 117.554 us at ss_cold | met |
+| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | 122.555 us at ss_cold | met |
 | standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 29.816 uW at tt | met |
 | bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 82.98 deg at ff_hot | met |
 | fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 89.01 deg at ss_cold | met |
 | cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 75.72 deg at ff_hot | met |
 | buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 80.2 deg at ff_hot | met |
 | bias_startup | startup.settle_us | tt, ss_cold, ff_hot | schematic | <= 50 us | 0.374 us at ss_cold | met |
-| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01511 pp at tt | met |
+| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01557 pp at tt | met |
 | model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.15381 % at tt | stretch, not judged |
 | model_spread | model.mismatch_750_pct | tt, 10 mismatch samples | model | -0.5 to 0.5 % | -0.1221903 % at tt, 3sigma of 10 samples | stretch, not judged |
 | logic_bench | logic.failures | tt | RTL | <= 0 | 0 at tt | met |
 | logic_reset | logic.reset_unknowns | tt | RTL | <= 0 | 0 at tt | met |
 | flow_violations | flow.route_violations | tt | routed | <= 0 | 0 at tt | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | tt | routed | >= 0 ns | 1497.23 ns at tt | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | 0.8449 ns at tt | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | 1498.955 ns at tt | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | 0.2351 ns at tt | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | tt | routed | >= 0 ns | 1497.164 ns at tt | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | 0.7355 ns at tt | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | 1498.931 ns at tt | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | 0.2353 ns at tt | met |
 | thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
 | thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
 | powerup_charge_750 (own) | channel_750.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00072 nC at ss_cold | met |
 | powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00068 nC at tt | met |
 | vstim_late_mismatch (own) | vstim_late.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05209 % at ss_cold | met |
-| vstim_late_wait (own) | vstim_late.cal_after_vstim_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 30 us | 37.553 us at tt | met |
-| vstim_loss_imbalance (own) | vstim_loss.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -13.22353 nC at ss_cold | met |
-| vstim_loss_end_imbalance (own) | vstim_loss_end.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.76621 nC at ss_cold | met |
-| vstim_loss_end_no_lead_imbalance (own) | vstim_loss_end_no_lead.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.87913 nC at ss_cold | met |
-| vstim_loss_thin_stress (own) | vstim_loss.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
-| vstim_loss_end_thin_stress (own) | vstim_loss_end.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
-| vstim_loss_end_no_lead_thin_stress (own) | vstim_loss_end_no_lead.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
-| thin_own_stress_750 (own) | channel_750.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0198 V at ff_hot | pending |
-| offset_plus_mismatch (own) | offset_plus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.10953 % at ff_hot | met |
-| offset_minus_mismatch (own) | offset_minus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.04352 % at ff_hot | met |
+| vstim_late_wait (own) | vstim_late.cal_after_vstim_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 30 us | 42.553 us at tt | met |
+| vstim_loss_imbalance (own) | vstim_loss.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -13.22361 nC at ss_cold | met |
+| vstim_loss_end_imbalance (own) | vstim_loss_end.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.7664 nC at ss_cold | met |
+| vstim_loss_end_no_lead_imbalance (own) | vstim_loss_end_no_lead.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.87931 nC at ss_cold | met |
+| vstim_loss_thin_stress (own) | vstim_loss.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
+| vstim_loss_end_thin_stress (own) | vstim_loss_end.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
+| vstim_loss_end_no_lead_thin_stress (own) | vstim_loss_end_no_lead.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
+| thin_own_stress_750 (own) | channel_750.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
+| offset_plus_mismatch (own) | offset_plus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.10708 % at ff_hot | met |
+| offset_minus_mismatch (own) | offset_minus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.04362 % at ff_hot | met |
 | model_codes (own) | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.15381 % at tt | met |
-| offset_plus_agreement (own) | offset_plus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01459 pp at tt | met |
-| offset_minus_agreement (own) | offset_minus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01788 pp at tt | met |
-| vstim_dip_mismatch (own) | vstim_dip.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.15833 % at ff_hot | met |
-| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.49 ns at ff_hot | met |
-| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.89 ns at ff_hot | met |
+| offset_plus_agreement (own) | offset_plus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01529 pp at tt | met |
+| offset_minus_agreement (own) | offset_minus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01905 pp at tt | met |
+| vstim_dip_mismatch (own) | vstim_dip.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.17588 % at ff_hot | met |
+| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.76 ns at ff_hot | met |
+| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.75 ns at ff_hot | met |
 | sink_compliance (own) | output_curve.sink_compliance_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.9 V | 0.349333 V at ff_hot | met |
 | source_compliance (own) | output_curve.source_compliance_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 3.6 V | 3.73733 V at ss_cold | met |
 | regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 0.2 V | 0.40836 V at ss_cold | met |
