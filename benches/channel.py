@@ -26,7 +26,6 @@ CAL_START = 57.5e-6
 CAL_LATE = 1
 STROBE_TICKS = [7, 9, 11, 13, 15]
 CAL_TICKS = 16
-SHORTING_TICK = 49
 END_TICK = 61
 STANDBY_TICKS = (52, 60)
 # a dip of VSTIM below the vstim_ok trip: its edges, and the ticks from its end until a
@@ -300,8 +299,7 @@ def main():
     printed = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
     stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))}
     stress_where, stress = measure.worst(stresses, "max")
-    own_stresses = {pairs[k][2]: float(printed[f"stress{k}"]) for k in range(len(pairs))
-                    if (pairs[k][0], pairs[k][1]) in own_pairs}
+    own_stresses = {label: stresses[label] for a, b, label in pairs if (a, b) in own_pairs}
     own_where, own_stress = measure.worst(own_stresses, "max")
     t, columns = read_columns(work / "wave.txt", 15)
     i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault, v_coarse, v_vstim = columns[:10]
@@ -348,8 +346,7 @@ def main():
     done_edges = measure.crossings(t, v_done, vdd / 2, +1)
     if len(done_edges) != 1:
         sys.exit("CAL_DONE did not rise once")
-    trim_bits = [int(v[-1] > vdd / 2) for v in v_trim]
-    trim_found = sum(bit << k for k, bit in enumerate(trim_bits)) - 32 * trim_bits[4]
+    trim_found = int(measure.trim_value([v[-1] for v in v_trim], vdd))
     print(f"cal_time_us = {(done_edges[0] - reset) * 1e6:.3f}")
     print(f"trim_found = {trim_found}")
     print(f"cal_fault = {int(v_fault[-1] > vdd / 2)}")

@@ -213,3 +213,14 @@ def worst(values, sense):
     else:
         raise MeasureError(f"unknown sense {sense}")
     return name, values[name]
+
+
+def trim_value(levels, vdd):
+    """TRIM in two's complement from the voltages of its five lines, bit 0 first.
+
+    Takes single voltages or arrays of them, and gives the code in the same shape.
+    """
+    if len(levels) != 5:
+        raise MeasureError(f"TRIM has five lines, given {len(levels)}")
+    bits = [(np.asarray(level) > vdd / 2).astype(int) for level in levels]
+    return sum(bit << k for k, bit in enumerate(bits)) - 32 * bits[4]

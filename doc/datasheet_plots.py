@@ -15,6 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import measure  # noqa: E402
 TICK = 5e-6
 VRET = 2.7
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -77,9 +79,7 @@ def calibration_start(t, signals):
 
 
 def trim_code(signals):
-    vdd = signals["vdd"][-1]
-    bits = [(signals[f"t{k}"] > vdd / 2).astype(int) for k in range(5)]
-    return sum(bit << k for k, bit in enumerate(bits)) - 32 * bits[4]
+    return measure.trim_value([signals[f"t{k}"] for k in range(5)], signals["vdd"][-1])
 
 
 def save(fig, path):

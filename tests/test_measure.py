@@ -193,3 +193,14 @@ def test_worst_in_both_orders():
         measure.worst({"a": float("nan")}, "min")
     with pytest.raises(MeasureError):
         measure.worst({}, "min")
+
+
+def test_trim_value_two_complement_and_shape():
+    vdd = 1.8
+    # -16, +15, -1 and +3, bit 0 first
+    lines = [[0, 1, 1, 1], [0, 1, 1, 1], [0, 1, 1, 0], [0, 1, 1, 0], [1, 0, 1, 0]]
+    levels = [np.array(line, dtype=float) * vdd for line in lines]
+    assert list(measure.trim_value(levels, vdd)) == [-16, 15, -1, 3]
+    assert measure.trim_value([vdd, vdd, 0.0, 0.0, 0.0], vdd) == 3
+    with pytest.raises(MeasureError):
+        measure.trim_value(levels[:4], vdd)
