@@ -145,8 +145,9 @@ The bench stops with an error, and prints no figure, when the flow fails, takes 
 Results
 -------
 
-The run below is `signoff sim signoff/channel.toml flow` on the RTL of commit 379c81c,
-which has the on-chip trim search. It took 1 min 20 s.
+The figures below come from the flow bench in the CI run of the final RTL, which has the
+on-chip trim search and the three-flop synchroniser of vstim_ok. The same figures came
+out of two CI runs in a row.
 
 .. list-table::
    :header-rows: 1
@@ -158,30 +159,32 @@ which has the on-chip trim search. It took 1 min 20 s.
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - 1497.2107
+     - 1497.1638
      - at least 0
    * - hold_slack_slow_ns
-     - 0.7174
+     - 0.7355
      - at least 0
    * - setup_slack_fast_ns
-     - 1498.9485
+     - 1498.9312
      - at least 0
    * - hold_slack_fast_ns
-     - 0.2351
+     - 0.2353
      - at least 0
    * - cell_count
-     - 312
+     - 326
      -
    * - core_area_um2
-     - 6831.6
+     - 6756.5
      -
 
-The die is 86.3 um square, and the cells cover 51% of the core (3508 um2). The 312 cells
-are 56 flip-flops, 180 gates, 18 inverters, 49 buffers added by timing repair and 9 clock
-tree cells. The worst setup path at both corners runs from the search register, which is
+The breakdown below was read from an earlier run of the flow bench, on the RTL before
+the vstim_ok synchroniser changed (312 cells, core 6831.6 um2), and was not repeated. Its
+die was 86.3 um square, with the cells covering 51% of the core. The 312 cells were 56
+flip-flops, 180 gates, 18 inverters, 49 buffers added by timing repair and 9 clock tree
+cells. The worst setup path at both corners ran from the search register, which is
 clocked on the falling edge, to the trim4 output, so its slack is half a period less the
-1000 ns output budget and a few ns of logic. The worst hold path at the fast corner is the
-feedback of vstim_seen onto itself, and at the slow corner it is the removal check of the
+1000 ns output budget and a few ns of logic. The worst hold path at the fast corner was
+the feedback of vstim_seen onto itself, and at the slow corner the removal check of the
 synchronised reset at a tick counter register.
 
 Limits of the check
@@ -190,5 +193,5 @@ Limits of the check
 The flow's router is the only layout check in the bench, because the logic has no
 sign-off configuration of its own that would run DRC and LVS. The kit's tie cell
 (conb_1) is known to break rule npc.2 next to some cells. A one-off run of the kit's
-KLayout deck (front and back end) on the GDS of the run above found no violation, but
+KLayout deck (front and back end) on the GDS of that earlier run found no violation, but
 nothing repeats that check when the RTL changes.

@@ -111,9 +111,8 @@ Where the parameters come from
 Figures
 -------
 
-Model bench (``signoff sim signoff/channel.toml model --samples 0``), memory core
-extracted, the other blocks schematic, nominal matching, against the channel bench
-(channel_750 and channel_100, same views) of the last CI run:
+Model bench against the channel bench (channel_750 and channel_100), both in the last CI
+run, memory core extracted, the other blocks schematic, nominal matching:
 
 .. list-table::
    :header-rows: 1
@@ -135,14 +134,14 @@ extracted, the other blocks schematic, nominal matching, against the channel ben
      - 0.12%
    * - ss_cold
      - +0.040%
-     - +0.051%
+     - +0.052%
      - -0.112%
      - -0.150% (code 4)
      - +0.081%
      - 0.12%
    * - ff_hot
      - +0.008%
-     - +0.012%
+     - +0.013%
      - +0.048%
      - +0.048% (code 2)
      - +0.061%
