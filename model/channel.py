@@ -118,6 +118,7 @@ def code_terms(t, s, gm_coarse, g_fine, threshold, offset=0.0):
         "untrimmed_pct": untrimmed,
         "test_error_pct": test_error,
         "untrimmed_terms_pct": untrimmed_sum,
+        "closure_pp": untrimmed_sum - untrimmed,
         "coarse_injection_pct": coarse,
         "fine_residual_pct": residual,
         "fine_injection_pct": fine,
@@ -162,15 +163,15 @@ def run_noise(code, gc, gm_coarse, g_fine, current, work, root):
     output = spice.run(decks.noise_deck(root, code, gc), f"noise_{code}", work)
     values = spice.figures(output, ["noise_fine_v", "gc_capacitance", "fine_reaction"], "noise deck")
     values["noise_gc_v"] = equations.ktc(float(os.environ["SIGNOFF_TEMP"]), values["gc_capacitance"])
-    frequency, (density,) = spice.columns(Path(work) / "noise_spectrum.txt", 1)
+    frequency, (density,) = spice.columns(Path(work) / f"noise_spectrum_{code}.txt", 1)
     values["noise_fine_held_v"] = equations.sampled_noise(frequency, density, NOISE_DELAY, NOISE_WIDTH)
     return equations.held_noise(g_fine, values["noise_fine_held_v"], gm_coarse, values["fine_reaction"],
                                 values["noise_gc_v"], current), values
 
 
-def predict_codes(codes, work, root=None, noise_code=None, offset=0.0):
+def predict_codes(codes, work, root=None, noise_codes=(), offset=0.0):
     """Model terms at each code, with a test current offset in A drawn from D; noise (an
-    estimate) at noise_code."""
+    estimate) at each of noise_codes."""
     root = Path(root) if root else project_root()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -181,10 +182,9 @@ def predict_codes(codes, work, root=None, noise_code=None, offset=0.0):
         t, signals = runs[code]
         results[code] = code_terms(t, signals, *gains[code], threshold, offset)
         results[code]["cmp_threshold_na"] = threshold * 1e9
-    if noise_code is not None:
-        terms = results[noise_code]
-        noise, parts = run_noise(noise_code, states[f"c{noise_code}"][1], *gains[noise_code],
-                                 terms["i_source_ua"] * 1e-6, work, root)
+    for code in noise_codes:
+        terms = results[code]
+        noise, parts = run_noise(code, states[f"c{code}"][1], *gains[code], terms["i_source_ua"] * 1e-6, work, root)
         terms["noise_3sigma_pct"] = noise
         terms.update(parts)
     return results

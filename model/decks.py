@@ -402,7 +402,7 @@ def noise_deck(root, code, gc):
         'echo "noise_v_gc = $&v_gc"',
         f"noise v(GF1, GF2) VGC dec 20 {NOISE_LOW:g} {NOISE_HIGH:g}",
         "setplot noise1",
-        "wrdata noise_spectrum.txt onoise_spectrum",
+        f"wrdata noise_spectrum_{code}.txt onoise_spectrum",
         "setplot noise2",
         'echo "noise_fine_v = $&onoise_total"',
         "ac lin 1 1 1",
