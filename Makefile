@@ -8,7 +8,7 @@ GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach c,tt ss ff,$(BUILD)/gmid/$(
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps gmid rtl layout test channel crossings datasheet signoff check clean
+.PHONY: all deps gmid rtl layout test channel crossings datasheet signoff release check clean
 
 all: deps gmid rtl layout
 
@@ -64,13 +64,22 @@ datasheet: all
 	$(PYTHON) doc/datasheet_plots.py --run $(RUN) --droop $(BUILD)/signoff/channel.sim.memory/spec/memory --out doc/datasheet
 	$(PYTHON) doc/datasheet_table.py $(RUN) > doc/datasheet_values.rst.new && mv doc/datasheet_values.rst.new doc/datasheet_values.rst
 
+# Every configuration in signoff/, each followed by the wall time of its bench runs
+SIGNOFF_FLAGS ?=
 signoff: all
 	@for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
+	  echo "== $(SIGNOFF) run $$config $(SIGNOFF_FLAGS)"; \
+	  $(SIGNOFF) run $$config -j $$(nproc) $(SIGNOFF_FLAGS); status=$$?; \
+	  name=$$(basename $$config .toml); \
+	  if [ -d $(BUILD)/signoff/$$name/spec ]; then $(PYTHON) benches/wall_times.py $(BUILD)/signoff/$$name; fi; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
-check: test signoff
+# The release bars: a row that stays open must carry its three recorded attempts
+release: all
+	@$(MAKE) --no-print-directory signoff SIGNOFF_FLAGS=--release
+
+check: test release
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

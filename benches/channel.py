@@ -29,9 +29,11 @@ CAL_TICKS = 16
 END_TICK = 61
 STANDBY_TICKS = (52, 60)
 # a dip of VSTIM below the vstim_ok trip: its edges, and the ticks from its end until a
-# new calibration can start (synchroniser, the 20-tick ramp wait and one spare)
+# new calibration can start (synchroniser, the shorting of the cut pulse for a whole
+# interval, and one spare)
 DIP_EDGE = 0.2e-6
-DIP_RECOVERY = 25
+DIP_RECOVERY = 205
+SHORTING_TICKS = 200
 # a brown-out: VSTIM falls in 5 us, stays away for 50 us and comes back in 5 us
 LOSS_EDGE = 5e-6
 LOSS_TIME = 50e-6
@@ -143,7 +145,7 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
     for k, bit in enumerate(bits):
         lines += [f"Vcode{k} code{k}_s 0 {vdd * bit}", f"Rcode{k} code{k}_s code{k} 100"]
     waves = ["i(velec)", "i(vvdd)", "v(vdd)", "v(elec)", "v(xchan.xcore.x)", "v(xchan.strobe)",
-             "v(cal_done)", "v(cal_fault)", "v(xchan.coarse)", "v(vstim)"]
+             "v(cal_done)", "v(cal_fault)", "v(xchan.coarse)", "v(vstim)", "v(xchan.sk)", "v(xchan.sa)"]
     waves += [f"v(xchan.t{k})" for k in range(5)]
     lines += [
         "",
@@ -230,8 +232,18 @@ def loss_figures(t, i_elec, v_vstim, loss_tick, interval):
     print(f"elec_loss_peak_ua = {np.max(np.abs(i_elec[(t >= gone) & (t <= end)])) * 1e6:.4f}")
 
 
-def dip_figures(t, i_elec, v_coarse, v_done, vdd, dip, interval):
-    """A dip of VSTIM in an interval: the channel parks, calibrates again and runs a pulse.
+def pulse_balance(t, i_elec, v_sk, v_sa, vdd, start):
+    """Charge balance of the first pulse after start, each phase counted in the window of
+    its own switch."""
+    switches = {"cathodic": measure.switch_window(t, v_sk, vdd, start),
+                "anodic": measure.switch_window(t, v_sa, vdd, start)}
+    after = t >= start
+    return measure.charge_balance(t[after], i_elec[after], switches)
+
+
+def dip_figures(t, i_elec, v_coarse, v_done, v_sk, v_sa, vdd, dip):
+    """A dip of VSTIM in an interval: the channel parks, shorts the electrode, calibrates
+    again and runs a pulse.
 
     COARSE rises at the first calibration, the interval that the dip cuts short, the new
     calibration and the interval after it.
@@ -241,14 +253,14 @@ def dip_figures(t, i_elec, v_coarse, v_done, vdd, dip, interval):
     done = measure.crossings(t, v_done, vdd / 2, +1)
     if len(coarse) < 4 or len(done) != 2:
         sys.exit(f"after the dip: {len(coarse)} COARSE edges and {len(done)} CAL_DONE rises, expected 4 and 2")
-    if coarse[2] < end + 20 * TICK:
-        sys.exit(f"calibration restarted {(coarse[2] - end) * 1e6:.1f} us after the dip, before the ramp wait")
+    if coarse[2] < end + SHORTING_TICKS * TICK:
+        sys.exit(f"calibration restarted {(coarse[2] - end) * 1e6:.1f} us after the dip, before a whole interval of shorting")
     after = coarse[3]
     if t[-1] < after + (END_TICK - 0.01) * TICK:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
-    balance = measure.charge_balance(t[t >= after], i_elec[t >= after])
+    balance = pulse_balance(t, i_elec, v_sk, v_sa, vdd, after)
     print(f"recal_after_dip_us = {(coarse[2] - end) * 1e6:.3f}")
-    print(f"elec_left_nc = {measure.integral(t, i_elec, interval, after) * 1e9:.4f}")
+    print(f"elec_left_nc = {measure.integral(t, i_elec, t[0], after) * 1e9:.5f}")
     print(f"mismatch_pct = {balance['mismatch_pct']:.5f}")
 
 
@@ -301,9 +313,9 @@ def main():
     stress_where, stress = measure.worst(stresses, "max")
     own_stresses = {label: stresses[label] for a, b, label in pairs if (a, b) in own_pairs}
     own_where, own_stress = measure.worst(own_stresses, "max")
-    t, columns = read_columns(work / "wave.txt", 15)
-    i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault, v_coarse, v_vstim = columns[:10]
-    v_trim = columns[10:]
+    t, columns = read_columns(work / "wave.txt", 17)
+    i_elec, i_vdd, v_vdd, _, _, v_strobe, v_done, v_fault, v_coarse, v_vstim, v_sk, v_sa = columns[:12]
+    v_trim = columns[12:]
 
     # electrode from the first supply edge to the reset release
     reset, _, vstim_end = supply_times(args.vstim_ramp, args.vstim_delay)
@@ -333,7 +345,7 @@ def main():
         loss_figures(t, i_elec, v_vstim, args.vstim_loss_tick, interval)
         return
     if args.vstim_dip is not None:
-        dip_figures(t, i_elec, v_coarse, v_done, vdd, args.vstim_dip, interval)
+        dip_figures(t, i_elec, v_coarse, v_done, v_sk, v_sa, vdd, args.vstim_dip)
         return
     if t[-1] < interval + (END_TICK - 0.01) * TICK:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us")
@@ -353,11 +365,11 @@ def main():
     if v_fault[-1] > vdd / 2:
         sys.exit(f"the search ended on trim {trim_found}: CAL_FAULT blocks the interval")
 
-    pulse = t >= interval
-    balance = measure.charge_balance(t[pulse], i_elec[pulse])
+    balance = pulse_balance(t, i_elec, v_sk, v_sa, vdd, interval)
     standby = measure.mean_power(t, v_vdd, -i_vdd, interval + STANDBY_TICKS[0] * TICK,
                                  interval + STANDBY_TICKS[1] * TICK)
 
+    print(f"elec_left_nc = {measure.integral(t, i_elec, t[0], interval) * 1e9:.5f}")
     print(f"mismatch_pct = {balance['mismatch_pct']:.5f}")
     print(f"i_anod_ua = {balance['i_anod'] * 1e6:.3f}")
     print(f"i_cath_ua = {balance['i_cath'] * 1e6:.3f}")

@@ -71,16 +71,14 @@ def runs(t, y, level, below, merge):
     return spans
 
 
-def pulse_phases(t, current, guard, merge=100e-9):
+def pulse_phases(t, current, merge=100e-9):
     """Cathodic and anodic phases of one biphasic pulse in the electrode current.
 
     Current into the electrode is positive (anodic). Each phase is the longest span
     beyond half its plateau, with spans that ringing splits by less than merge
     seconds joined again, so switching spikes neither set the level nor split or
     replace a phase. The plateaus are the values that the current stays beyond for
-    1% of the time, which a spike of a few hundred nanoseconds cannot move. Each
-    charge window widens the phase by guard seconds on both sides, but never past
-    the middle of the interphase gap.
+    1% of the time, which a spike of a few hundred nanoseconds cannot move.
     """
     t, current = _check(t, current)
     low, high = weighted_quantile(t, current, 0.01), weighted_quantile(t, current, 0.99)
@@ -105,20 +103,30 @@ def pulse_phases(t, current, guard, merge=100e-9):
         held = np.sum(steps[inside[:-1][span[:-1]]])
         if held < 0.99 * (end - start):
             raise MeasureError(f"the {name} phase is broken: {held / (end - start):.1%} of it beyond half plateau")
-    middle = (cath_end + anod_start) / 2
-    return {
-        "cathodic": (cath_start, cath_end),
-        "anodic": (anod_start, anod_end),
-        "cathodic_window": (max(t[0], cath_start - guard), min(middle, cath_end + guard)),
-        "anodic_window": (max(middle, anod_start - guard), min(t[-1], anod_end + guard)),
-    }
+    return {"cathodic": (cath_start, cath_end), "anodic": (anod_start, anod_end)}
 
 
-def charge_balance(t, current, guard=2e-6):
-    """Charges, mean currents, widths and mismatch of one biphasic pulse."""
-    phases = pulse_phases(t, current, guard)
-    q_cath = -integral(t, current, *phases["cathodic_window"])
-    q_anod = integral(t, current, *phases["anodic_window"])
+def charge_balance(t, current, switches, guard=100e-9):
+    """Charges, mean currents, widths and mismatch of one biphasic pulse.
+
+    switches gives the times at which the logic closes and opens the switch of each
+    phase, SK for "cathodic" and SA for "anodic". Each charge window runs from its
+    switch's closing to guard seconds after its opening, which covers the level shifter
+    and the turn-off, so both windows are bounded alike and neither takes in current
+    that flows through another switch (shorting starts on the edge that opens SA).
+    """
+    phases = pulse_phases(t, current)
+    windows = {}
+    for name in ("cathodic", "anodic"):
+        close, open_ = switches[name]
+        if not close < open_:
+            raise MeasureError(f"the {name} switch opens before it closes")
+        windows[name] = (close, open_ + guard)
+        start, end = phases[name]
+        if start < close or end > open_ + guard:
+            raise MeasureError(f"the {name} phase runs outside its switch window")
+    q_cath = -integral(t, current, *windows["cathodic"])
+    q_anod = integral(t, current, *windows["anodic"])
     if q_cath <= 0 or q_anod <= 0:
         raise MeasureError("a phase carries no charge of its own sign")
     width_cath = phases["cathodic"][1] - phases["cathodic"][0]
@@ -132,7 +140,21 @@ def charge_balance(t, current, guard=2e-6):
         "i_cath": q_cath / width_cath,
         "i_anod": q_anod / width_anod,
         "phases": phases,
+        "windows": windows,
     }
+
+
+def switch_window(t, logic, vdd, after):
+    """Closing and opening times of a switch from its logic drive, the first pulse after a time."""
+    rises = crossings(t, logic, vdd / 2, +1)
+    falls = crossings(t, logic, vdd / 2, -1)
+    rises = rises[rises >= after]
+    if len(rises) == 0:
+        raise MeasureError("the switch never closes")
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise MeasureError("the switch never opens")
+    return rises[0], falls[0]
 
 
 def mean_power(t, voltage, current, start, end):

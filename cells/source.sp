@@ -7,7 +7,7 @@
 .subckt source Y IDAC ONH ONHB VSTIM VSS
 
 * reference
-XM1 N1 VG VSTIM VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=75 l=6 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 5 to 75 uA, gm/ID 12 to below 8 (l=4 table at 1.5 times the density); long for a high Early voltage
+XM1 N1 VG VSTIM VSTIM sky130_fd_pr__pfet_g5v0d10v5 w=75 l=6 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 5 to 75 uA, gm/ID 12 at code 1 to 3.1 at code 15 (tt, l=4 table at 1.5 times the density); long for a high Early voltage
 XM2 VG IDAC N1 N1 sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 m=2 ad=58 as=58 pd=400.58 ps=400.58 $ 0.0125 to 0.19 uA/um, gm/ID 20 to 16, gm*ro 155
 XRS VG IDAC VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kOhm, 0.15 V at 75 uA
 

@@ -21,7 +21,7 @@ TICK = 5e-6
 VRET = 2.7
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # columns of the channel bench's wave.txt, in the order of its wrdata line
-WAVE = ["i_elec", "i_vdd", "vdd", "elec", "x", "strobe", "cal_done", "cal_fault", "coarse", "vstim",
+WAVE = ["i_elec", "i_vdd", "vdd", "elec", "x", "strobe", "cal_done", "cal_fault", "coarse", "vstim", "sk", "sa",
         "t0", "t1", "t2", "t3", "t4"]
 
 

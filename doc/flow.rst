@@ -52,7 +52,9 @@ Settings
      - The slow corner that sign-off uses for sky130hd.
    * - FAST_LIB_FILES
      - sky130_fd_sc_hd__ff_n40C_1v95
-     - The fast corner that sign-off uses for sky130hd.
+     - The fast corner that sign-off uses for sky130hd. Note that it is characterised at
+       1.95 V, while the core supply may reach 1.98 V. The kit ships no faster library,
+       so hold in the top 30 mV of the supply range is not timed.
    * - CORE_UTILIZATION
      - 40%
      - A small block with room for hold buffers and easy routing.

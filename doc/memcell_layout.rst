@@ -37,6 +37,12 @@ with a routing channel between every two rows. From the bottom up:
 
 Every row is built from two-finger units (source, gate, drain, gate, source), so each
 device gets its fingers in pairs and the order is symmetric about the middle of the row.
+Units share one diffusion where their sources are on the same net. The pair's units each
+get an island of their own instead, so every finger of XMF1 and XMF2 sits one source
+strip (0.29 um) from a diffusion edge on one side and a drain strip, a gate and a source
+strip from it on the other. When the two B units shared their middle source, XMF2 had two
+fingers away from any edge and XMF1 none, which the kit model with sa and sb put at
+5.6 mV of gate voltage between them (tt, in the design review of the drawn core).
 Dummy units have gate, source and drain tied to the ring's supply, so LVS drops them. The
 NMOS rows have p+ tap rings on VSS and the mirror an n+ ring in its n-well on VDD.
 XRF1 is drawn as four res_high_po segments of 19.825 um in series above the stack.
@@ -47,6 +53,14 @@ its own and shields M_c's wiring from the top plate. C_f1 and C_f2 are four unit
 ring of dummy units whose top plates are tied to the VSS bottom plate. Turned half round
 with A and B swapped, the array and its metal 4 tracks are unchanged, so the two
 capacitors see the same wiring inside the array.
+
+`tests/test_layout.py` reads the built GDS back with `layout/matching.py`, traces the
+MIM top plates and the gates to the GF1 and GF2 labels, and checks that the units of
+C_f1 and C_f2 and the fingers of XMF1 and XMF2 share their centroids and that the gates
+of the two devices sit at the same distances from their diffusion edges. LVS cannot see
+any of this: a copy of the script in which every C_f1 unit sits above every C_f2 unit
+(`tests/cases/memcell_fine_units_stacked.patch`) still matches, and the test shows it
+18.8 um off centre.
 
 Routing uses metal 1 for vertical strips out of the rows, metal 2 for the channel buses,
 metal 3 for the trunks between channels (to the right of the stack) and metal 4 for the MIM

@@ -5,9 +5,11 @@ The model predicts the charge mismatch of the channel after calibration,
 (Q_cathodic - Q_anodic) / Q_anodic, exactly as the channel bench measures it. It is
 Python in ``model/`` and takes every parameter from block decks that it writes and runs
 itself, at the corner and mismatch sample of the run, with the drawn memory core
-extracted. The command bench ``model`` (``benches/model.py``) runs it at codes 1 to 15;
-the channel bench can call ``model.channel.predict(code=15, work=folder)`` for one code,
-which costs about 20 CPU seconds.
+extracted. The command bench ``model`` (``benches/model.py``) runs it at codes 1 to 15,
+and at code 15 alone in a mismatch sample, which only feeds the spread at 750 uA. The
+bench ``model_noise`` (``benches/model.py --noise``) runs codes 15 and 2 with the noise
+estimate. The channel bench can call ``model.channel.predict(code=15, work=folder)`` for
+one code, which costs about 20 CPU seconds.
 
 Operation
 ---------
@@ -27,7 +29,17 @@ the hold), s_k is the change of the held sink as X moves from its sampling level
 source. The coarse hold's charge (gm_c times the step of GC) is printed beside them as
 ``coarse_injection``: the fine loop takes it out, and only its residue reaches r. The
 model uses E as measured at X = VRET and prints the sum of the terms as
-``untrimmed_terms`` to show that the breakdown closes.
+``untrimmed_terms``. Two closures hold the breakdown to the measurement, and row
+model_closure holds the worst of them over the codes within 0.05 percentage points:
+
+  closure = (r + f + s_k - s_a) - E
+
+  coarse closure = e_c + c + F - r
+
+where e_c is the current difference just before the coarse hold, c the coarse injection
+and F the fine loop's correction, G_f times the move of GF1 - GF2 from just before the
+coarse hold to just before the fine hold. A wrong injection equation shows in one of
+them, even though E itself is measured.
 
 The droop d(t) is the change of the held sink at X = VRET from tick 5.5 on, read at
 eight points of the hold and interpolated. It enters the cathodic charge as its mean
@@ -41,7 +53,9 @@ the next bit, HALF sources a half step into D, and the comparator keeps the bit 
 where T(n) is the trim current, H the half step and I_th the comparator's threshold as
 net current into X. T(n) is straight from count 0 to 16 and from 16 to 31, through the
 trim currents measured at counts 0, 16 and 31; its zero offset is T(16). For an ideal
-trim the search rounds E to the nearest step of I/400.
+trim the search rounds E to the nearest step of I/400. A search that ends on count 0 or
+31 raises CAL_FAULT, and the channel then gives no pulse at that code, so the model marks
+the code blocked and gives it no mismatch figure (row model_blocked counts such codes).
 
 In the phases the electrode (1 kOhm and 100 nF from VRET, empty at the start) moves ELEC
 away from VRET: at 750 uA it falls from 1.95 V to 1.2 V in the cathodic phase and rises

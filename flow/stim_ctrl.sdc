@@ -14,8 +14,9 @@ set_load 0.01 [all_outputs]
 # cmp is the comparator's decision on a strobe launched at the rising edge, and it is
 # sampled at the falling edge. The other inputs are asynchronous and land in
 # synchronisers, where a miss costs a tick at most. vstim_ok also clears the first two
-# flops of its own synchroniser at any moment, so its clear checks below mean nothing:
-# a third flop without the clear keeps it out of the sequencer. A fifth of the period covers the
+# flops of its own synchroniser at any moment, so the recovery and removal checks that
+# timing makes on that clear against this input delay mean nothing: a third flop
+# without the clear keeps it out of the sequencer. A fifth of the period covers the
 # pads, the analog core and the comparator's slowest decision. The 5 ns minimum is under
 # the strobe's own round trip through the kit buffers and the latch.
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs

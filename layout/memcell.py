@@ -4,6 +4,8 @@ import math
 from pathlib import Path
 
 import gdstk
+from layers import (CAPM, DIFF, LABEL, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, POLYRES, PSDM,
+                    RPM, TAP, VIA1, VIA2, VIA3)
 
 # Sizes
 MC_FINGERS = 20          # coarse device M_c, l = 1
@@ -18,13 +20,6 @@ MIRROR_FINGER_W = 3.75   # XMF5 to XMF7: 8 x 3.75 / 1
 RES_LENGTH = 79.3        # XRF1, w = 0.35
 RES_SEGMENTS = 4
 
-# GDS layers
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
-LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
-M2, VIA2, M3, VIA3, M4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-CAPM, NSDM, PSDM, NPC, RPM = (89, 44), (93, 44), (94, 20), (95, 20), (86, 20)
-LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
 # Rules and pitches (um)
 SD = 0.29                # source/drain strip between gates, one contact wide
@@ -94,9 +89,9 @@ class Row:
     gates and sources downwards; flip mirrors it about y = 0 onto the global y0.
     """
 
-    def __init__(self, units, w, l, pmos, x0, y0, flip):
+    def __init__(self, units, w, l, pmos, x0, y0, flip, split=False):
         self.units, self.w, self.l, self.pmos = units, w, l, pmos
-        self.x0, self.y0, self.flip = x0, y0, flip
+        self.x0, self.y0, self.flip, self.split = x0, y0, flip, split
         self.taps = []          # (net, x, local y where a strip leaves the row, leaves upwards)
         self.place()
 
@@ -111,7 +106,7 @@ class Row:
         x = self.x0
         self.positions, self.islands = [], []
         for index, (_, _, source) in enumerate(self.units):
-            if index and source != self.units[index - 1][2]:
+            if index and (self.split or source != self.units[index - 1][2]):
                 x += SD + ISLAND_GAP + SD
                 self.islands.append([x, None])
             elif not index:
@@ -230,11 +225,14 @@ def build():
     tail_nets = {"A": ("VBN", "S1", "VSS"), "B": ("VBN", "S2", "VSS")}
     vss, vdd = ("VSS",) * 3, ("VDD",) * 3
 
+    # The pair's units each get an island of their own. Sharing the middle source of the
+    # two B units would leave XMF2 with two fingers away from a diffusion edge and XMF1
+    # with none, and the edge moves VGS by several mV through stress.
     rows_spec = [
-        ("mc", [vss] + [("GC", "D", "VSS")] * units_mc + [vss], MC_FINGER_W, 1.0, False, False),
-        ("mirror", [vdd] + [mirror_nets[k] for k in mirror_order] + [vdd], MIRROR_FINGER_W, 1.0, True, True),
-        ("pair", [vss] + [pair_nets[k] for k in "ABBA"] + [vss], PAIR_FINGER_W, 1.0, False, True),
-        ("tails", [vss] + [tail_nets[k] for k in "ABBA"] + [vss], TAIL_FINGER_W, 2.0, False, True),
+        ("mc", [vss] + [("GC", "D", "VSS")] * units_mc + [vss], MC_FINGER_W, 1.0, False, False, False),
+        ("mirror", [vdd] + [mirror_nets[k] for k in mirror_order] + [vdd], MIRROR_FINGER_W, 1.0, True, True, False),
+        ("pair", [vss] + [pair_nets[k] for k in "ABBA"] + [vss], PAIR_FINGER_W, 1.0, False, True, True),
+        ("tails", [vss] + [tail_nets[k] for k in "ABBA"] + [vss], TAIL_FINGER_W, 2.0, False, True, False),
     ]
     # channel buses, bottom up: the row below's group, then the row above's
     channels = [["VSS", "GC"], ["D", "D", "P1", "P2"], ["P1", "P2", "VDD", "P1", "P2"],
@@ -242,19 +240,19 @@ def build():
 
     # rows centred on one axis
     widths = {}
-    for name, units, w, l, pmos, flip in rows_spec:
-        probe = Row(units, w, l, pmos, 0, 0, flip)
+    for name, units, w, l, pmos, flip, split in rows_spec:
+        probe = Row(units, w, l, pmos, 0, 0, flip, split)
         widths[name] = probe.right - probe.left
     axis = max(widths.values()) / 2 + RING_GAP + RING_W + 1.0
 
     # stack, bottom up: channel, row, channel, ...
     y = 0.0
     buses, rows = [], {}
-    for index, (name, units, w, l, pmos, flip) in enumerate(rows_spec):
+    for index, (name, units, w, l, pmos, flip, split) in enumerate(rows_spec):
         chan, y = channel(y, channels[index])
         buses.append(chan)
         y0 = y + w + RING_GAP + RING_W if flip else y + RING_BELOW + RING_W
-        row = Row(units, w, l, pmos, axis - widths[name] / 2, y0, flip)
+        row = Row(units, w, l, pmos, axis - widths[name] / 2, y0, flip, split)
         row.draw()
         row.ring("VDD" if pmos else "VSS")
         rows[name] = row
@@ -414,20 +412,19 @@ def build():
         label(M2, port, stack_left + 0.3, by)
     label(M3, "GF1", trunk_x["GF1"], link_y["A"])
     label(M3, "GF2", trunk_x["GF2"], link_y["B"])
-    return (min(island_x - 0.3, stack_left), min(0.0, link_y["B"] - 0.3), plane[2], max(top, link_y["A"] + 0.3))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/memcell.gds")
     args = parser.parse_args()
-    box = build()
+    build()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(args.out)
-    width, length = box[2] - box[0], box[3] - box[1]
-    print(f"memcell: {width:.2f} x {length:.2f} um")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"memcell: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
 if __name__ == "__main__":

@@ -68,6 +68,10 @@ def code_terms(t, s, gm_coarse, g_fine, threshold, offset=0.0):
     fine = equations.injection(g_fine, fine_step, current)
     sampled_source = mean(t, s["source"], BEFORE_FINE)
     residual = equations.percent(mean(t, s["sink"], BEFORE_FINE) - sampled_source, sampled_source)
+
+    # the fine loop's correction, which must cancel the coarse hold step
+    correction = equations.injection(g_fine, fine_before - mean(t, s["gf1"] - s["gf2"], BEFORE_COARSE), current)
+    coarse_sampled = equations.percent(mean(t, s["sink"] - s["source"], BEFORE_COARSE), current)
     x_sampled = mean(t, s["x"], BEFORE_FINE)
 
     # X from its sampling level to VRET
@@ -119,6 +123,8 @@ def code_terms(t, s, gm_coarse, g_fine, threshold, offset=0.0):
         "test_error_pct": test_error,
         "untrimmed_terms_pct": untrimmed_sum,
         "closure_pp": untrimmed_sum - untrimmed,
+        "fine_correction_pct": correction,
+        "coarse_closure_pp": coarse_sampled + coarse + correction - residual,
         "coarse_injection_pct": coarse,
         "fine_residual_pct": residual,
         "fine_injection_pct": fine,
@@ -199,4 +205,6 @@ def predict(code, work, root=None, offset=0.0):
     command bench.
     """
     terms = predict_codes([code], work, root, offset=offset)[code]
+    if terms["cal_fault"]:
+        raise ModelError(f"the search ends on trim {terms['trim_found']}, an end code: CAL_FAULT blocks code {code}")
     return terms["mismatch_pct"], terms

@@ -5,7 +5,9 @@
 // trials of a successive-approximation search on the offset-binary trim) on the 200 kHz
 // tick, and calibrates again after reset, on a new code and after a loss of VSTIM. CODE
 // and EN are taken only between intervals, so a started pulse always finishes, and a
-// search that ends on an end code raises CAL_FAULT and blocks stimulation.
+// search that ends on an end code raises CAL_FAULT and blocks stimulation. A pulse cut
+// short by a loss of VSTIM leaves its electrode shorted for a whole interval before the
+// channel calibrates or pulses again.
 module stim_ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -113,6 +115,7 @@ module stim_ctrl (
   logic [3:0] code_held, code_next;
   logic calibrated, calibrated_next;
   logic vstim_seen, vstim_seen_next;
+  logic aborted, aborted_next;
   logic fault, fault_next;
   logic [4:0] search;  // offset binary, TRIM + 16
 
@@ -123,6 +126,7 @@ module stim_ctrl (
     code_next = code_held;
     calibrated_next = calibrated;
     vstim_seen_next = vstim_seen;
+    aborted_next = aborted;
     fault_next = fault;
 
     if (!ok_sync) begin
@@ -131,15 +135,23 @@ module stim_ctrl (
       // applies, because vstim_ok itself settles with the core supply and the 20-tick
       // wait would break the calibration time. RST_N must stay low until VSTIM is up, so
       // a dip in the first ticks after the release gets the settling wait only.
+      // A loss inside an interval may leave tens of nC of a cut pulse on the electrode,
+      // which shorting takes a whole interval to clear, so that wait is 200 ticks and a
+      // further loss during it starts it again.
       state_next = WAIT;
       tick_next = '0;
       calibrated_next = 1'b0;
-      if (vstim_seen) wait_next = 8'(RAMP_TICKS);
+      if (state == PULSE) aborted_next = 1'b1;
+      if (aborted_next) wait_next = 8'(INTERVAL_TICKS);
+      else if (vstim_seen) wait_next = 8'(RAMP_TICKS);
     end else begin
       vstim_seen_next = 1'b1;
       case (state)
         WAIT:
-          if (tick_next >= wait_ticks) state_next = IDLE;
+          if (tick_next >= wait_ticks) begin
+            state_next = IDLE;
+            aborted_next = 1'b0;
+          end
 
         CAL:
           if (code_sync != code_held) begin
@@ -186,6 +198,7 @@ module stim_ctrl (
       code_held <= '0;
       calibrated <= 1'b0;
       vstim_seen <= 1'b0;
+      aborted <= 1'b0;
       fault <= 1'b0;
     end else begin
       state <= state_next;
@@ -194,6 +207,7 @@ module stim_ctrl (
       code_held <= code_next;
       calibrated <= calibrated_next;
       vstim_seen <= vstim_seen_next;
+      aborted <= aborted_next;
       fault <= fault_next;
     end
 

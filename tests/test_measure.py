@@ -8,10 +8,13 @@ from benches import measure
 from benches.measure import MeasureError
 
 EDGE = 50e-9
+# the logic drives each switch this long before the current follows
+SHIFTER = 30e-9
 
 
 def biphasic(i_cath=750e-6, i_anod=750e-6, width_cath=100e-6, width_anod=100e-6, gap=20e-6, step=10e-9):
-    """Cathodic first, then anodic, each with linear edges of EDGE seconds."""
+    """Cathodic first, then anodic, each with linear edges of EDGE seconds, and the closing
+    and opening times of the switch of each phase."""
     start_cath = 10e-6
     start_anod = start_cath + width_cath + gap
     end = start_anod + width_anod + 30e-6
@@ -22,12 +25,16 @@ def biphasic(i_cath=750e-6, i_anod=750e-6, width_cath=100e-6, width_anod=100e-6,
         fall = np.clip((t - (start + width - EDGE / 2)) / EDGE, 0, 1)
         return height * (rise - fall)
 
-    return t, trapezoid(start_cath, width_cath, -i_cath) + trapezoid(start_anod, width_anod, i_anod)
+    def switch(start, width):
+        return (start - EDGE / 2 - SHIFTER, start + width - EDGE / 2 - SHIFTER)
+
+    current = trapezoid(start_cath, width_cath, -i_cath) + trapezoid(start_anod, width_anod, i_anod)
+    return t, current, {"cathodic": switch(start_cath, width_cath), "anodic": switch(start_anod, width_anod)}
 
 
 def test_mismatch_known_value_and_sign():
-    t, current = biphasic(i_anod=750e-6 / 1.005)
-    result = measure.charge_balance(t, current)
+    t, current, switches = biphasic(i_anod=750e-6 / 1.005)
+    result = measure.charge_balance(t, current, switches)
     assert result["mismatch_pct"] == pytest.approx(0.5, abs=0.002)
     assert result["i_cath"] == pytest.approx(750e-6, rel=1e-4)
     assert result["i_anod"] == pytest.approx(750e-6 / 1.005, rel=1e-4)
@@ -35,46 +42,82 @@ def test_mismatch_known_value_and_sign():
 
 
 def test_mismatch_negative_when_anodic_is_larger():
-    t, current = biphasic(i_cath=740e-6, i_anod=750e-6)
-    result = measure.charge_balance(t, current)
+    t, current, switches = biphasic(i_cath=740e-6, i_anod=750e-6)
+    result = measure.charge_balance(t, current, switches)
     assert result["mismatch_pct"] == pytest.approx(-10 / 750 * 100, abs=0.002)
 
 
 def test_widths_see_ten_nanoseconds():
-    t, current = biphasic(width_anod=100e-6 - 10e-9, step=2e-9)
-    result = measure.charge_balance(t, current)
+    t, current, switches = biphasic(width_anod=100e-6 - 10e-9, step=2e-9)
+    result = measure.charge_balance(t, current, switches)
     assert result["width_cath"] == pytest.approx(100e-6, abs=0.5e-9)
     assert result["width_anod"] == pytest.approx(100e-6 - 10e-9, abs=0.5e-9)
 
 
 def test_edge_spike_and_ringing_do_not_split_a_phase():
-    t, current = biphasic(i_anod=750e-6 / 1.002, step=2e-9)
+    t, current, switches = biphasic(i_anod=750e-6 / 1.002, step=2e-9)
     spike = (t > 10e-6) & (t < 10.02e-6)
     current[spike] -= 800e-6
     ring = (t > 10.02e-6) & (t < 10.2e-6)
     current[ring] += 500e-6 * np.sin(2 * np.pi * (t[ring] - 10.02e-6) / 40e-9)
-    result = measure.charge_balance(t, current)
+    result = measure.charge_balance(t, current, switches)
     assert result["width_cath"] == pytest.approx(100e-6, abs=5e-9)
     extra = np.sum(np.where(spike, -800e-6, 0.0)) * 2e-9
     assert result["q_cath"] == pytest.approx(75e-9 - extra, rel=2e-4)
 
 
 def test_a_spike_larger_than_a_small_plateau():
-    t, current = biphasic(i_cath=100e-6, i_anod=100e-6, step=2e-9)
+    t, current, switches = biphasic(i_cath=100e-6, i_anod=100e-6, step=2e-9)
     current[(t > 10e-6) & (t < 10.1e-6)] -= 1e-3
-    result = measure.charge_balance(t, current)
+    result = measure.charge_balance(t, current, switches)
     assert result["width_cath"] == pytest.approx(100e-6, abs=5e-9)
     assert result["mismatch_pct"] == pytest.approx(1.0, abs=0.03)
 
 
 def test_short_spikes_elsewhere_are_not_phases():
-    t, current = biphasic(i_cath=100e-6, i_anod=100e-6 / 1.003, step=2e-9)
+    t, current, switches = biphasic(i_cath=100e-6, i_anod=100e-6 / 1.003, step=2e-9)
     for when, height in ((5e-6, -80e-6), (130e-6, -90e-6), (245e-6, -75e-6)):
         current[(t > when) & (t < when + 4e-9)] += height
-    result = measure.charge_balance(t, current)
+    result = measure.charge_balance(t, current, switches)
     assert result["width_cath"] == pytest.approx(100e-6, abs=5e-9)
     assert result["width_anod"] == pytest.approx(100e-6, abs=5e-9)
     assert result["mismatch_pct"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_shorting_after_the_anodic_edge_is_not_anodic_charge():
+    # a cut pulse left 60 mV on the electrode: 60 uA through the shorting switch from the
+    # SA edge, decaying with 1 kOhm and 100 nF, would add 0.16% to a 2 us window
+    t, current, switches = biphasic(step=5e-9)
+    after = t >= switches["anodic"][1] + SHIFTER + EDGE
+    current[after] += 60e-6 * np.exp(-(t[after] - t[after][0]) / 100e-6)
+    result = measure.charge_balance(t, current, switches)
+    assert result["mismatch_pct"] == pytest.approx(0.0, abs=0.005)
+    assert result["windows"]["anodic"][1] == pytest.approx(switches["anodic"][1] + 100e-9)
+
+
+def test_windows_follow_their_own_switches():
+    t, current, switches = biphasic(i_anod=750e-6 / 1.004)
+    # SK drives the cathodic window and SA the anodic one, not the other way round
+    swapped = {"cathodic": switches["anodic"], "anodic": switches["cathodic"]}
+    with pytest.raises(MeasureError):
+        measure.charge_balance(t, current, swapped)
+    late = dict(switches, anodic=(switches["anodic"][0] + 1e-6, switches["anodic"][1]))
+    with pytest.raises(MeasureError):
+        measure.charge_balance(t, current, late)
+    backwards = dict(switches, cathodic=switches["cathodic"][::-1])
+    with pytest.raises(MeasureError):
+        measure.charge_balance(t, current, backwards)
+
+
+def test_switch_window_from_the_logic():
+    t = np.linspace(0, 10e-6, 10001)
+    logic = 1.8 * (((t > 2e-6) & (t < 4e-6)) | ((t > 6e-6) & (t < 9e-6)))
+    assert measure.switch_window(t, logic, 1.8, 0.0) == pytest.approx((2e-6, 4e-6), abs=2e-9)
+    assert measure.switch_window(t, logic, 1.8, 5e-6) == pytest.approx((6e-6, 9e-6), abs=2e-9)
+    with pytest.raises(MeasureError):
+        measure.switch_window(t, logic, 1.8, 9.5e-6)
+    with pytest.raises(MeasureError):
+        measure.switch_window(t, 1.8 * (t > 8e-6), 1.8, 0.0)
 
 
 def test_weighted_quantile_on_uneven_steps():
@@ -87,34 +130,34 @@ def test_weighted_quantile_on_uneven_steps():
 
 
 def test_a_gap_inside_a_phase_fails():
-    t, current = biphasic()
+    t, current, switches = biphasic()
     current[(t > 50e-6) & (t < 52e-6)] = 0
     with pytest.raises(MeasureError):
-        measure.charge_balance(t, current)
+        measure.charge_balance(t, current, switches)
 
 
 def test_anodic_first_is_refused():
-    t, current = biphasic()
+    t, current, switches = biphasic()
     with pytest.raises(MeasureError):
-        measure.charge_balance(t, -current)
+        measure.charge_balance(t, -current, switches)
 
 
 def test_missing_phase_fails():
-    t, current = biphasic()
+    t, current, switches = biphasic()
     with pytest.raises(MeasureError):
-        measure.charge_balance(t, np.minimum(current, 0))
+        measure.charge_balance(t, np.minimum(current, 0), switches)
 
 
 def test_garbled_waveforms_fail():
-    t, current = biphasic()
+    t, current, switches = biphasic()
     with pytest.raises(MeasureError):
-        measure.charge_balance(t[:-1], current)
+        measure.charge_balance(t[:-1], current, switches)
     broken = current.copy()
     broken[100] = np.nan
     with pytest.raises(MeasureError):
-        measure.charge_balance(t, broken)
+        measure.charge_balance(t, broken, switches)
     with pytest.raises(MeasureError):
-        measure.charge_balance([], [])
+        measure.charge_balance([], [], switches)
 
 
 def test_integral_of_a_ramp():

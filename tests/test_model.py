@@ -224,3 +224,30 @@ def test_schedule_windows_follow_each_other():
         assert after[1] == pytest.approx(before[2])
     assert windows[0][1] == pytest.approx(decks.tick(decks.HOLD_END))
     assert [w[3] for w in windows if w[0].startswith("sink")] == decks.SINK_LEVELS
+
+
+# model bench
+
+def bench_terms(mismatch, fault, closure, coarse_closure):
+    from benches import model as model_bench
+    terms = {name: 0.0 for name in model_bench.TERMS}
+    terms.update(mismatch_pct=mismatch, cal_fault=fault, trim_found=-16 if fault else 0, closure_pp=closure,
+                 coarse_closure_pp=coarse_closure)
+    return terms
+
+
+def test_blocked_code_gets_no_mismatch(capsys):
+    from benches import model as model_bench
+    results = {2: bench_terms(0.3, 1, 0.001, 0.002), 15: bench_terms(-0.05, 0, -0.004, 0.003)}
+    per_code = model_bench.report(results)
+    printed = spice.figures(capsys.readouterr().out, ["blocked_codes", "mismatch_c15_pct", "closure_pp"])
+    assert per_code == {15: -0.05}
+    assert printed == {"blocked_codes": 1, "mismatch_c15_pct": -0.05, "closure_pp": -0.004}
+
+
+@pytest.mark.parametrize("first, second", [((0.02, -0.001), (0.003, -0.03)), ((0.003, -0.03), (0.02, -0.001))])
+def test_bench_closure_is_the_worst_of_both_kinds_in_both_orders(capsys, first, second):
+    from benches import model as model_bench
+    results = {1: bench_terms(0.1, 0, *first), 15: bench_terms(0.1, 0, *second)}
+    model_bench.report(results)
+    assert spice.figures(capsys.readouterr().out, ["closure_pp"]) == {"closure_pp": -0.03}

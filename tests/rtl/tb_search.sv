@@ -389,7 +389,8 @@ module tb_search;
     error_steps[code] = -7.05;
     vstim_ok = 1'b1;
     base = edges;
-    expect_search(code, base + 23, 60, "VSTIM back after loss in a pulse");
+    // a cut pulse is shorted for a whole interval before the search
+    expect_search(code, base + 203, 240, "VSTIM back after loss in a pulse");
     stop_pulses();
 
     launch(25.0, first, base);

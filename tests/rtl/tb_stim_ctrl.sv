@@ -178,6 +178,17 @@ module tb_stim_ctrl;
     done = cal_done && dcode == new_code;
   endtask
 
+  // Ticks from now until COARSE rises, with the electrode shorted and the channel off
+  // throughout
+  task automatic shorted_until_coarse(input int limit, output int count);
+    count = 0;
+    while (!coarse && count < limit) begin
+      check(ss && sd && sr && !on && !sk && !sa, "electrode not shorted while waiting to calibrate");
+      ticks(1);
+      count++;
+    end
+  endtask
+
   // Waits for the next interval start (SX rising with cal_done high)
   task automatic next_interval(input int limit, output logic found);
     int count = 0;
@@ -260,7 +271,8 @@ module tb_stim_ctrl;
       check(cal_done && dcode == 4'd11, $sformatf("CODE change at cal tick %0d: wrong code", t));
     end
 
-    // VSTIM loss in a pulse: parked at once, calibration only after the ramp wait
+    // VSTIM loss in a pulse: parked at once, and the electrode shorted for a whole
+    // interval after VSTIM returns before calibration starts
     en = 1'b1;
     recalibrate(4'd15, found);
     next_interval(400, found);
@@ -269,16 +281,25 @@ module tb_stim_ctrl;
     ticks(4);
     check(!on && ss && sd && sr && !cal_done, "not parked after VSTIM loss");
     vstim_ok = 1'b1;
-    start = $realtime;
-    waited = 0;
-    while (!coarse && waited < 100) begin
-      ticks(1);
-      waited++;
-    end
-    check($realtime - start >= 20 * TICK, "calibration started before the VSTIM ramp wait");
+    shorted_until_coarse(300, waited);
+    check(waited >= 200, $sformatf("calibration %0d ticks after VSTIM returned from a loss in a pulse", waited));
+
+    // A second loss during that shorting starts the whole interval again
+    wait_cal_done(80, waited);
+    next_interval(400, found);
+    ticks(30);
+    vstim_ok = 1'b0;
+    ticks(4);
+    vstim_ok = 1'b1;
+    ticks(150);
+    vstim_ok = 1'b0;
+    ticks(4);
+    vstim_ok = 1'b1;
+    shorted_until_coarse(300, waited);
+    check(waited >= 200, $sformatf("calibration %0d ticks after a second loss in the shorting", waited));
 
     // A 3 ns dip of vstim_ok in the middle of a cathodic tick: parked by the second edge,
-    // then a new calibration after the ramp wait
+    // then shorted for a whole interval
     wait_cal_done(80, waited);
     next_interval(400, found);
     ticks(10);
@@ -286,15 +307,26 @@ module tb_stim_ctrl;
     vstim_ok = 1'b0;
     #3;
     vstim_ok = 1'b1;
-    start = $realtime;
     ticks(2);
     check(!on && ss && sd && sr && !cal_done, "not parked after a 3 ns dip of vstim_ok");
+    shorted_until_coarse(300, waited);
+    check(waited >= 198, $sformatf("calibration %0d ticks after a 3 ns dip in a pulse", waited));
+
+    // A loss in calibration cuts no pulse: only the ramp wait
+    wait_cal_done(80, waited);
+    recalibrate(4'd7, found);
+    code = 4'd8;
     waited = 0;
-    while (!coarse && waited < 100) begin
+    while (cal_done && waited < 420) begin
       ticks(1);
       waited++;
     end
-    check($realtime - start >= 20 * TICK, "calibration after a 3 ns dip started before the ramp wait");
+    ticks(8);
+    vstim_ok = 1'b0;
+    ticks(4);
+    vstim_ok = 1'b1;
+    shorted_until_coarse(300, waited);
+    check(waited >= 20 && waited < 30, $sformatf("calibration %0d ticks after a loss in calibration", waited));
 
     // Reset released while vstim_ok is still low, as when it settles with the core supply:
     // the settling wait once it rises
