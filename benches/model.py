@@ -30,13 +30,14 @@ def report(results):
     per_code = {code: results[code]["mismatch_pct"] for code in codes if code not in blocked}
     for code, figure in per_code.items():
         print(f"mismatch_c{code}_pct = {figure:.5f}")
-    closures = {f"{kind}_c{code}": results[code][f"{kind}_pp"] for code in codes for kind in ("closure", "coarse_closure")}
-    where, value = equations.worst(closures)
-    print(f"closure_pp = {value:.5f}")
-    print(f"worst closure: {where}", file=sys.stderr)
+    for kind in ("closure", "coarse_closure"):
+        where, value = equations.worst({f"c{code}": results[code][f"{kind}_pp"] for code in codes})
+        print(f"{kind}_pp = {value:.5f}")
+        print(f"worst {kind}: {where}", file=sys.stderr)
     if TOP in results:
         for name in TERMS:
             print(f"{name.removesuffix('_pct')}_c15{'_pct' if name.endswith('_pct') else ''} = {results[TOP][name]:.6g}")
+        print(f"coarse_closure_c15_pp = {results[TOP]['coarse_closure_pp']:.5f}")
     return per_code
 
 

@@ -240,14 +240,19 @@ def test_blocked_code_gets_no_mismatch(capsys):
     from benches import model as model_bench
     results = {2: bench_terms(0.3, 1, 0.001, 0.002), 15: bench_terms(-0.05, 0, -0.004, 0.003)}
     per_code = model_bench.report(results)
-    printed = spice.figures(capsys.readouterr().out, ["blocked_codes", "mismatch_c15_pct", "closure_pp"])
+    out = capsys.readouterr().out
+    printed = spice.figures(out, ["blocked_codes", "mismatch_c15_pct", "closure_pp"])
     assert per_code == {15: -0.05}
     assert printed == {"blocked_codes": 1, "mismatch_c15_pct": -0.05, "closure_pp": -0.004}
+    assert "mismatch_c2_pct" not in out
 
 
-@pytest.mark.parametrize("first, second", [((0.02, -0.001), (0.003, -0.03)), ((0.003, -0.03), (0.02, -0.001))])
-def test_bench_closure_is_the_worst_of_both_kinds_in_both_orders(capsys, first, second):
+@pytest.mark.parametrize("first, second", [((0.02, -0.001), (-0.003, 0.3)), ((-0.003, 0.3), (0.02, -0.001))])
+def test_bench_closures_are_the_worst_over_codes_in_both_orders(capsys, first, second):
     from benches import model as model_bench
     results = {1: bench_terms(0.1, 0, *first), 15: bench_terms(0.1, 0, *second)}
     model_bench.report(results)
-    assert spice.figures(capsys.readouterr().out, ["closure_pp"]) == {"closure_pp": -0.03}
+    printed = spice.figures(capsys.readouterr().out, ["closure_pp", "coarse_closure_pp", "coarse_closure_c15_pp"])
+    assert printed["closure_pp"] == 0.02
+    assert printed["coarse_closure_pp"] == 0.3
+    assert printed["coarse_closure_c15_pp"] == second[1]
