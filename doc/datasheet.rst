@@ -104,7 +104,7 @@ Three supply rules must be kept by the chip around the channel:
   electrode.
 - After a VSTIM loss, VSTIM must rise from the vstim_ok trip (4.2 V falling, 4.33 V
   rising) to 4.5 V within 100 us, because the sequencer recalibrates 20 ticks after
-  vstim_ok returns.
+  vstim_ok returns (200 ticks after a loss inside an interval, see below).
 
 vstim_ok also holds the sequencer idle while VREF is missing (its trip is in the table
 below), so a missing reference parks the channel instead of calibrating a zero current.
@@ -112,6 +112,12 @@ While vstim_ok is low, the park block turns the bias, DAC, memory and comparator
 once, without waiting for the sequencer's synchroniser, and a clamp powered from VDD
 shorts ELEC to VRET. The electrode then discharges into its return instead of being
 pulled below ground by a falling VRET.
+
+A loss of VSTIM inside an interval, however short, cuts its pulse and can leave the
+charge of a whole cathodic phase on the electrode (75 nC at code 15). The sequencer then
+keeps the channel parked, with SS shorting ELEC to VRET, for a whole interval (200 ticks)
+after vstim_ok returns, and only then calibrates again. A second loss during that time
+starts the 200 ticks again. A loss outside an interval keeps the 20-tick wait.
 
 Operation
 ---------

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-VIEWS = {"model": "model", "logic": "RTL", "sequencer": "RTL", "flow": "routed"}
+VIEWS = {"model": "model", "model_noise": "model", "logic": "RTL", "sequencer": "RTL", "flow": "routed"}
 
 
 def rows():
@@ -92,6 +92,8 @@ def main():
                 status = "stretch, not judged"
             elif item and item["status"] == "pass":
                 status = "met"
+            elif item and item.get("may_stand"):
+                status = "out of reach, three attempts recorded"
             elif is_pending(name, keys):
                 status = "pending"
             elif not item:

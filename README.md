@@ -257,6 +257,11 @@ Departures from the plan, each with its reason:
   cathodic phase pulled ELEC and the parked memory below ground and put up to 2.42 V
   across thin devices (`doc/failures/vstim-loss-stress.rst`).
 - The TRIM pins are gone: the trim comes from the on-chip search only.
+- A pulse cut short by a VSTIM loss or dip keeps its electrode shorted for a whole
+  interval (200 ticks) after vstim_ok returns, before the channel calibrates or pulses
+  again. With the plan's 20-tick ramp wait alone, about 6 nC of the cut pulse was still
+  on the electrode when the next interval started (vstim_dip at tt, memory core
+  extracted, in the design review of the drawn core).
 
 The design review of the plan and its cases, with the run that covers each, is in
 `doc/design_review.rst`; every design failure met on the way has a short note in
