@@ -54,8 +54,14 @@ XMC SC GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 
 XSC IBCMP ONB SC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSD
 
 * enable
-XIN ONB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XIP ONB ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+* ONB drives thin switches, so it must stay inside the rails. When the switches close, their
+* sources fall from VDD onto the outputs and kick ONB through the gate, 53 mV below ground
+* with a minimum inverter at VDD 1.98 V. XRON and XCON slow both edges to a few ns, so the
+* switches close while ONB is still falling and the kick is absorbed.
+XRON ON ONS VSS sky130_fd_pr__res_high_po w=0.69 l=212 $ 100 kOhm, with its own 17 fF a 2 ns input edge
+XIN ONB ONS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ONB at ground against the kick
+XIP ONB ONS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the nfet for the weaker pfet
+XCON ONB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF against the 7 fF of switch gates
 
 * wire
 Cw_GATE GATE VSS 30f

@@ -23,54 +23,58 @@ XMTOP IDAC VDD CM VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=1 ad=20.3 as=20.3 pd=1
 XMU0 U0 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, 4 elements
 XMC0 L0 IB U0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XMS0 CM C0 L0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XMD0 VDD CB0 L0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XMD0 VDD CB0 L0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 XMU1 U1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1, 8 elements
 XMC1 L1 IB U1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XMS1 CM C1 L1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XMD1 VDD CB1 L1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XMD1 VDD CB1 L1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 XMU2 U2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2, 16 elements
 XMC2 L2 IB U2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XMS2 CM C2 L2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XMD2 VDD CB2 L2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XMD2 VDD CB2 L2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 XMU3 U3 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3, 32 elements
 XMC3 L3 IB U3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XMS3 CM C3 L3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XMD3 VDD CB3 L3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XMD3 VDD CB3 L3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 
 * ITREF legs
 XTU0 V0 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, 1 elements
 XTC0 T0 IB V0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XTS0 ITREF C0 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XTD0 VDD CB0 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XTD0 VDD CB0 T0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 XTU1 V1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1, 2 elements
 XTC1 T1 IB V1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XTS1 ITREF C1 T1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XTD1 VDD CB1 T1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XTD1 VDD CB1 T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 XTU2 V2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2, 4 elements
 XTC2 T2 IB V2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XTS2 ITREF C2 T2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XTD2 VDD CB2 T2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XTD2 VDD CB2 T2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 XTU3 V3 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3, 8 elements
 XTC3 T3 IB V3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode elements
 XTS3 ITREF C3 T3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to the output
-XTD3 VDD CB3 T3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low
+XTD3 VDD CB3 T3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ to VDD while the bit is low, thick
 
-* bit complements for the dump switches, minimum inverters
-XIN0 CB0 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP0 CB0 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN1 CB1 C1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP1 CB1 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN2 CB2 C2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP2 CB2 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN3 CB3 C3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP3 CB3 C3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* bit complements for the dump switches
+* Thick devices only on CB0 to CB3. The kit buffers on C0 to C3 switch in tens of ps, and
+* through its gate-drain overlap a thin inverter here rang 60 mV past VDD at 1.98 V. The
+* dump switches are thick too, which also parks each leg a thick threshold below VDD, where
+* the cascode gate's rise at ON no longer lifts it past the rail.
+XIN0 CB0 C0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 5 dump gates
+XIP0 CB0 C0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ss 1.62 V: 16 uA/um, 12 fF in 1.2 ns
+XIN1 CB1 C1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 10 dump gates
+XIP1 CB1 C1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XIP0, 22 fF
+XIN2 CB2 C2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 dump gates
+XIP2 CB2 C2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XIP1 for twice the load
+XIN3 CB3 C3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 dump gates
+XIP3 CB3 C3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XIP2
 
 * enable
 * With ON low the bias stops IB and XMOFF grounds the mirror gate, so both
-* outputs carry no current whatever the code.
-XIN ONB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP ONB ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMOFF Q ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ only has to hold Q at 0 V
+* outputs carry no current whatever the code. Thick, as the bit complements.
+XIN ONB ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives XMOFF only
+XIP ONB ON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the nfet for the weaker pfet
+XMOFF Q ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ only has to hold Q at 0 V
 
 * wire
 Cw_CM CM VSS 20f

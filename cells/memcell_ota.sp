@@ -4,8 +4,11 @@
 .subckt memcell_ota INP OA OB RST VBN VBP VDD VSS
 
 * reset phase
-XMI3 RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI4 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* RST comes straight from a kit buffer. XRS slows the edge that reaches the inverter, which
+* otherwise rang 22 mV past VDD at 1.98 V through its gate-drain overlap.
+XRS RST RSTS VSS sky130_fd_pr__res_high_po w=0.69 l=212 ; 100 kOhm, with its own 17 fF a 2 ns input edge
+XMI3 RSTB RSTS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2x the nfet for the weaker pfet
+XMI4 RSTB RSTS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, drives two switch gates
 
 * reference
 XMR1 INN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; 6 uA

@@ -10,12 +10,17 @@
 .subckt park ON ONL ELEC VRET OK VDD VSS
 
 * ON = ONL and OK
-XMA1 ONB ONL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2 ONB OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA3 ONB ONL NA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA4 NA OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA5 ON ONB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow edges, so the ON inverters of the blocks do not ring below ground
-XMA6 ON ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XMA5
+* Thick logic, with XRL and XCP slowing both stages: ONL comes straight from a kit buffer,
+* and a thin gate here rang 25 mV past VDD at 1.98 V on its edges. The blocks' own ON
+* inverters then see edges of a few ns.
+XRL ONL ONS VSS sky130_fd_pr__res_high_po w=0.69 l=212 ; 100 kOhm, with its own 17 fF a 2 ns input edge
+XMA1 ONB ONS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ss 1.62 V: 16 uA/um
+XMA2 ONB OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMA1
+XMA3 ONB ONS NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, as strong as XMA1
+XMA4 NA OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMA3
+XCP ONB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, ONB moves in about 10 ns
+XMA5 ON ONB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds ON at VDD against the kicks of the five blocks
+XMA6 ON ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XMA5, at ground
 
 * clamp gate, PARK = not OK
 * Thick devices only touch PARK: the clamp's overlap capacitance couples every ELEC edge
