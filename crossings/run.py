@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
-CROSSINGS = ["ss_cold_rc_low", "ff_hot_low_supply", "ff_hot_rc_high"]
+CROSSINGS = ["ss_cold_rc_low", "ff_hot_low_supply", "ff_hot_rc_high", "ss_cold_high_supply"]
 SOURCES = ["cells", "benches", "rtl", "signoff", "crossings/crossings.toml"]
 BENCHES = [
     "bias_op", "dac_codes", "source_out", "source_on", "comparator_res", "outsw_timing",

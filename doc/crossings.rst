@@ -15,17 +15,18 @@ Crossings
 ---------
 
 The crossings are corners of `crossings/crossings.toml`, which includes
-`signoff/channel.toml` and adds three ``[[corner]]`` entries. Included files add up, so
+`signoff/channel.toml` and adds four ``[[corner]]`` entries. Included files add up, so
 the locked corners and every row stay as they are. CI signs off `signoff/*.toml` only and
 never reads this file.
 
-=================  =======  =====  =====  ====  =========  ==============================================
-Crossing           Process  VDD    VSTIM  Temp  Res, cap   Case
-=================  =======  =====  =====  ====  =========  ==============================================
-ss_cold_rc_low     ss       1.62   4.5    0     low        slow and cold; passives against transistors
-ff_hot_low_supply  ff       1.62   4.5    70    low        fast and hot at the bottom of both supplies
-ff_hot_rc_high     ff       1.98   5.5    70    high       passives against transistors
-=================  =======  =====  =====  ====  =========  ==============================================
+===================  =======  =====  =====  ====  =========  ==============================================
+Crossing             Process  VDD    VSTIM  Temp  Res, cap   Case
+===================  =======  =====  =====  ====  =========  ==============================================
+ss_cold_rc_low       ss       1.62   4.5    0     low        slow and cold; passives against transistors
+ff_hot_low_supply    ff       1.62   4.5    70    low        fast and hot at the bottom of both supplies
+ff_hot_rc_high       ff       1.98   5.5    70    high       passives against transistors
+ss_cold_high_supply  ss       1.98   5.5    0     high       slow and cold at the top of both supplies
+===================  =======  =====  =====  ====  =========  ==============================================
 
 Slow and cold with ss_cold's own resistors and capacitors is ss_cold itself, which CI
 runs, so the slow-and-cold case needs only the other set (low). That is also the case of
