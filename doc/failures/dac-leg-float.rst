@@ -20,7 +20,8 @@ gate node, which the large bit-3 switch lifted to 2.016 V (channel_750 at ss, 0 
 
 The dump switches are now nfet_g5v0d10v5 (w=1, l=0.5 per element), with thick
 complement inverters sized to the bit and no resistor. A parked leg now sits a thick
-threshold below VDD, about 0.5 V lower, and the kick from IB no longer reaches the rail.
+threshold below VDD instead of a thin one, and the kick from IB no longer reaches the
+rail.
 The legs no longer appear among the thin devices past 1.98 V in channel_750 at ff_hot or
 at the ss crossing, and CB0 to CB3, which still ring on the kit buffers' edges, touch
 thick devices only.

@@ -116,7 +116,8 @@ crossing, 1.820 V at tt and 1.640 V at ss_cold. The DAC and park no longer appea
    * - ON at the gates of XMB5 and XMXS
      - 1.9864 V
      - 1.9901 V
-     - the five blocks' loads pull ON below ground on its rising edge
+     - ON dips below ground as it starts to rise; not traced further, the 4 um park
+       output stage halved it at ff_hot
    * - VBP
      - 1.9865 V
      - 1.9849 V
