@@ -82,7 +82,7 @@ Xpcasc t_k t_cg D memcell_cascode
 Vt_k t_k XN dc 0 ac 0
 It_k 0 t_k dc 0 ac 0
 Xpcore D GC GF1 GF2 IBMEM VDD VSS memcell
-Xpcoarse XN GC MC coarse lead COARSEI VSS memcell_coarse
+Xpcoarse XN GC MC coarse lead COARSEI VDD VSS memcell_coarse
 Xpbufc GC MC MC IBMEM VBP VDD VSS memcell_buffer
 Xpfine t_x XS OA OB M1 M2 GF1 GF2 FINEI VSS memcell_fine
 Xpota XS OA OB frst IBMEM VBP VDD VSS memcell_ota

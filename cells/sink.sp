@@ -10,7 +10,7 @@ Xcasc X CG D memcell_cascode
 Xcore D GC GF1 GF2 IB VDD VSS memcell
 
 * coarse loop
-Xcoarse X GC MC COARSE LEAD COARSEI VSS memcell_coarse
+Xcoarse X GC MC COARSE LEAD COARSEI VDD VSS memcell_coarse
 Xbufc GC MC MC IB VBP VDD VSS memcell_buffer
 
 * fine loop
