@@ -17,7 +17,8 @@ VSTIM VSTIM 0 {vstim}
 VSS VSS 0 0
 VREFS VREFS 0 1.0
 RREF VREFS VREF 1k
-* the sink is read at ELEC (a short to 2.7 V) and the source at VRET
+* the sink is read at ELEC (a short to 2.7 V) and the source at VRET; VXK reads
+* the sink at X while it samples
 VEL ELEC 0 2.7
 VRT VRET 0 2.7
 
@@ -69,7 +70,8 @@ Xls_finei fine FINEI FINEIB VDD V25 VSS lshift
 Xbias VREF on IBDAC IBMEM IBCMP VDD VSS bias
 Xdac IDAC ITREF IBDAC on c0 c1 c2 c3 VDD VSS dac
 Xsource Y IDAC ONH ONHB VSTIM VSS source
-Xmem X D IBMEM on coarse lead COARSEI FINEI frst VDD VSS sink
+Xmem XK D IBMEM on coarse lead COARSEI FINEI frst VDD VSS sink
+VXK X XK 0
 Xtrim D ITREF off off off off off off off VDD VSS trim
 Xsw X Y ELEC VRET GSX GSD GSK GSAB GSR GSS VSTIM VSS outsw
 Xcmp X VRET CMP off IBCMP on ONH ONHB VDD VSTIM VSS comparator
@@ -93,8 +95,36 @@ option klu
 * the held charge is a fraction of a fC, so the default tolerance moves the held
 * current by up to 0.03% from one sampling to the next
 option reltol=1e-4
-save i(VEL) i(VRT) v(X) v(xmem.OA) v(xmem.OB) v(xmem.xcoarse.XC) v(xmem.XS) v(xmem.GC) v(D)
+save i(VEL) i(VRT) i(VXK) v(X) v(xmem.OA) v(xmem.OB) v(xmem.xcoarse.XC) v(xmem.XS) v(xmem.xota.INN) v(xmem.GC) v(D)
 tran 200n 225u
+
+* coarse hold step on GC, ticks 2.8 to 2.98 against 3.8 to 4.4
+meas tran gc_sampled avg v(xmem.GC) from=19u to=19.9u
+meas tran gc_held avg v(xmem.GC) from=24u to=27u
+let gc_step = (gc_held - gc_sampled) * 1e3
+
+* fine OTA input and output at the fine hold, ticks 4.4 to 4.49
+meas tran ota_xs avg v(xmem.XS) from=27u to=27.45u
+meas tran ota_ref avg v(xmem.xota.INN) from=27u to=27.45u
+meas tran ota_a avg v(xmem.OA) from=27u to=27.45u
+meas tran ota_b avg v(xmem.OB) from=27u to=27.45u
+let ota_in = (ota_xs - ota_ref) * 1e3
+let ota_out = (ota_a - ota_b) * 1e3
+
+* fine settling: from tick 3 until the sink current at X stays within 0.01% of its
+* value at the fine hold, interpolated between the raw time points
+meas tran sink_fine avg i(VXK) from=27u to=27.45u
+let sink_off = abs(i(VXK) - sink_fine) - 1e-4 * abs(sink_fine)
+meas tran sink_off_max max sink_off from=20u to=27.45u
+let settle = 0
+if sink_off_max > 0
+  meas tran settled when sink_off=0 fall=last from=20u to=27.45u
+  let settle = (settled - 20u) * 1e6
+end
+set settle = $&settle
+set gc_step = $&gc_step
+set ota_in = $&ota_in
+set ota_out = $&ota_out
 
 * highest voltage on the thin side of the isolation devices, and on D,
 * from the raw time points so that no short peak is missed
@@ -128,18 +158,8 @@ let error_spread = vecmax(errors) - vecmin(errors)
 * droop of the first hold: ticks 5.5 and 29.5, 120 us apart
 let droop = (mean(sink[758,768]) - mean(sink[158,168])) / mean(sink[158,168]) * 100
 
-* fine settling of the first sampling: last time after tick 3 that X is
-* more than 2 mV from its value at the fine hold, and the drift of X and of
-* the OTA output difference over the last half tick before the hold
-let xhold = v(X)[136]
-let settle = 0
-let n = 100
-while n <= 136
-  if abs(v(X)[n] - xhold) > 2e-3
-    let settle = (n - 100) * 0.2
-  end
-  let n = n + 1
-end
+* drift of X and of the OTA output difference over the last half tick before
+* the fine hold
 let x_drift = (v(X)[136] - v(X)[125]) * 1e3
 let ota_drift = (v(xmem.OA)[136] - v(xmem.OB)[136] - v(xmem.OA)[125] + v(xmem.OB)[125]) * 1e3
 
@@ -149,7 +169,10 @@ echo "error_2_pct = $&error_2"
 echo "error_3_pct = $&error_3"
 echo "error_spread_pct = $&error_spread"
 echo "droop_pct = $&droop"
-echo "fine_settle_us = $&settle"
+echo "fine_settle_us = $settle"
+echo "coarse_step_mv = $gc_step"
+echo "fine_ota_in_mv = $ota_in"
+echo "fine_ota_out_mv = $ota_out"
 echo "fine_x_drift_mv = $&x_drift"
 echo "fine_ota_drift_mv = $&ota_drift"
 echo "thin_max_v = $thin"
