@@ -309,9 +309,12 @@ def core_deck(states):
         held = {"gc": gc, "gf1": gf1, "gf2": gf2}
         lines += [f"alter VD dc = {d:.9g}", f"alter VBN dc = {vbn:.9g}"]
         lines += [f"alter V{name.upper()} dc = {value:.9g}" for name, value in held.items()]
+        # The stop sits half a step past the second point: on the second point itself,
+        # rounding sometimes left the sweep with one point.
         for name, value in held.items():
+            start = value - CORE_STEP / 2
             lines += [
-                f"dc V{name.upper()} {value - CORE_STEP / 2:.9g} {value + CORE_STEP / 2:.9g} {CORE_STEP:.9g}",
+                f"dc V{name.upper()} {start:.9g} {start + 1.5 * CORE_STEP:.9g} {CORE_STEP:.9g}",
                 f"let gain = (i(VD)[0] - i(VD)[1]) / {CORE_STEP:.9g}",
                 f'echo "gm_{name}_{label} = $&gain"',
             ]
