@@ -32,11 +32,11 @@ def tree():
             "modified": [line[3:] for line in status.stdout.splitlines()]}
 
 
-def run_one(signoff, bench, crossing, out):
+def run_one(signoff, bench, crossing, out, samples=0):
     folder = out / bench / crossing
     folder.mkdir(parents=True, exist_ok=True)
-    command = [signoff, "sim", CONFIG, bench, "--corner", crossing, "--samples", "0",
-               "--schematic", "-j", "1", "--out", str(folder.relative_to(ROOT))]
+    command = [signoff, "sim", CONFIG, bench, "--corner", crossing, "--samples", str(samples),
+               "--schematic", "-j", "1" if samples == 0 else "3", "--out", str(folder.relative_to(ROOT))]
     print(f"== {bench} at {crossing}", flush=True)
     start = time.monotonic()
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
@@ -44,7 +44,7 @@ def run_one(signoff, bench, crossing, out):
 
     # signoff sim empties its folder first, so the console copy is written after the run
     (folder / "console.log").write_text(done.stdout + done.stderr)
-    record = {"bench": bench, "crossing": crossing, "command": " ".join(command),
+    record = {"bench": bench, "crossing": crossing, "samples": samples, "command": " ".join(command),
               "exit": done.returncode, "seconds": round(seconds, 1), "tree": tree(),
               "table": (folder / "spec" / "table.md").exists()}
     (folder / "crossing.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -56,6 +56,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--benches", nargs="*", default=[], help="benches to run (default: all, in order)")
     parser.add_argument("--crossings", nargs="*", default=[], help="crossings to run (default: all)")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples of the rows that have them")
     parser.add_argument("--out", default="build/crossings")
     args = parser.parse_args()
 
@@ -70,7 +71,7 @@ def main():
     broken = []
     for bench in benches:
         for crossing in crossings:
-            if not run_one(signoff, bench, crossing, out)["table"]:
+            if not run_one(signoff, bench, crossing, out, args.samples)["table"]:
                 broken.append(f"{bench} at {crossing}")
     for name in broken:
         print(f"== no table of rows: {name}")

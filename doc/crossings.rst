@@ -113,4 +113,82 @@ Not run
 - ss or ff with typical passives, ss at 70 C, ff at 0 C, and ff with high passives at the
   low supplies.
 
+Memory under mismatch at ff_hot_rc_high
+---------------------------------------
+
+The fine loop had the least time to spare at ff_hot_rc_high, where it settled X in
+6.2 us in the runs above, and no mismatch sample had been run there. After the coarse
+switch got its dummy, which removes the hold step that the fine loop used to cancel, we
+ran the memory bench at that crossing with ten mismatch samples:
+
+::
+
+    python3 crossings/run.py --benches memory --crossings ff_hot_rc_high --samples 10 --out build/crossings_mismatch
+
+This is ``signoff sim crossings/crossings.toml memory --corner ff_hot_rc_high --samples 10
+--schematic -j 3``. `signoff sim` runs the sample rows at the corner that ``--corner``
+names, so droop_mismatch, trim_range_mismatch and fine_settle_mismatch ran at the
+crossing, with the memory core from its schematic as in every crossing run and the cells
+of commit f66c56f. The fine settling time is the figure of row fine_settle: from the
+coarse hold at tick 3 until the sink current at X stays within 0.01% of its value at the
+fine hold. The error is the untrimmed error of row trim_range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Fine settling (us)
+     - Error (%)
+     - Coarse step on GC (mV)
+   * - none
+     - 2.146
+     - 0.0597
+     - -0.0015
+   * - 1
+     - 1.077
+     - 0.0744
+     - -0.0047
+   * - 2
+     - 2.117
+     - 0.0570
+     - -0.0112
+   * - 3
+     - 2.397
+     - 0.0589
+     - -0.0079
+   * - 4
+     - 1.652
+     - 0.0589
+     - -0.0126
+   * - 5
+     - 1.692
+     - 0.0622
+     - 0.0088
+   * - 6
+     - 2.482
+     - 0.0593
+     - 0.0205
+   * - 7
+     - 2.079
+     - 0.0605
+     - 0.0270
+   * - 8
+     - 2.851
+     - 0.0507
+     - 0.0094
+   * - 9
+     - 1.411
+     - 0.0587
+     - -0.0062
+   * - 10
+     - 1.931
+     - 0.0559
+     - -0.0299
+
+Every sample settles within 2.85 us, well inside the 5 us of fine_settle and the 7.5 us
+before FINE opens, and every row of the bench is met there, the droop at 70 C being
+-0.0004% to +0.015% over the samples. The rows hold the settling at code 15 only. At
+code 1, where 0.01% is 5 nA, the same run settled in 6.17 us without mismatch, and the
+corner runs give 4.9 to 5.1 us.
+
 .. include:: crossings_runs.rst
