@@ -112,18 +112,19 @@ let ota_in = (ota_xs - ota_ref) * 1e3
 let ota_out = (ota_a - ota_b) * 1e3
 
 * fine settling: from tick 3 until the sink current at X stays within 0.01% of its
-* value at the fine hold, interpolated between the raw time points
+* value at the fine hold, interpolated between the raw time points; 7.45 us when it is
+* still outside at the hold
 meas tran sink_fine avg i(VXK) from=27u to=27.45u
 let sink_off = abs(i(VXK) - sink_fine) - 1e-4 * abs(sink_fine)
 meas tran sink_off_max max sink_off from=20u to=27.45u
 meas tran sink_off_end find sink_off at=27.45u
-let settle = 0
-if sink_off_max > 0
-  meas tran settled when sink_off=0 cross=last from=20u to=27.45u
-  let settle = (settled - 20u) * 1e6
-end
-if sink_off_end > 0
-  let settle = 7.45
+let settle = 7.45
+if sink_off_end <= 0
+  let settle = 0
+  if sink_off_max > 0
+    meas tran settled when sink_off=0 cross=last from=20u to=27.45u
+    let settle = (settled - 20u) * 1e6
+  end
 end
 set settle = $&settle
 set gc_step = $&gc_step
