@@ -38,13 +38,20 @@ model uses E as measured at X = VRET and prints the sum of the terms as
 where e_c is the current difference just before the coarse hold, c the coarse injection
 and F the fine loop's correction, G_f times the move of GF1 - GF2 from just before the
 coarse hold to just before the fine hold. Row model_closure holds the first within
-0.02 percentage points at every code, and row model_coarse_closure the second within
-0.1 percentage points at code 15, so a wrong injection equation shows even though E
-itself is measured. The coarse closure is looser at low codes, where the fine loop
-corrects more than gm_c times the GC step accounts for: 0.09 pp at code 1 at tt and
-0.31 pp at code 1 at ss_cold (model bench, memory core extracted, before the release's
-circuit changes). The bench prints its worst over the codes as ``coarse_closure`` and no
-row judges it; the cause is not known.
+0.1 percentage points at every code, as closely as the model must agree with the
+transistors, and row model_coarse_closure the second at code 15, so a wrong injection
+equation shows even though E itself is measured.
+
+Neither closure is exact. Since the coarse switch got its dummy, GC moves by 40 to
+55 uV when X steps from its sampling level to VRET at tick 5 in the memory deck, and E
+comes out 0.037 to 0.050 pp above the sum of its terms at code 15 (model_noise bench, tt
+and ff_hot, memory core extracted). The X step term reads the sink's characteristic
+from a staircase that X walks down afterwards, so it takes in the kicks of those steps,
+but not exactly that of the step at tick 5; we have not found why the two differ. Before
+the dummy the first closure stayed within 0.013 pp. The coarse closure was looser at low
+codes before the dummy, where the fine loop corrected more than gm_c times the GC step
+accounts for (0.31 pp at code 1 at ss_cold), and the bench prints its worst over the
+codes as ``coarse_closure``, which no row judges.
 
 The droop d(t) is the change of the held sink at X = VRET from tick 5.5 on, read at
 eight points of the hold and interpolated. It enters the cathodic charge as its mean
