@@ -44,10 +44,10 @@ XR FB RM VSS sky130_fd_pr__res_high_po w=1 l=151.5 $ 99.5 kOhm in two segments, 
 XR2 RM VSS VSS sky130_fd_pr__res_high_po w=1 l=151.5
 
 * outputs
-* The switches are short to keep VTH low. IBDAC sits at 1.25 V, which leaves
-* copy and switch only 0.37 V at 1.62 V.
-XMD SD GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 5 uA, one unit
-XSD IBDAC ONB SD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 mV at 5 uA
+* The switches are short to keep VTH low. IBDAC sits at 1.31 V, which leaves
+* copy and switch only 0.3 V at 1.62 V.
+XMD SD GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=1 m=4 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 20 uA, four units, only while ON is high
+XSD IBDAC ONB SD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 mV at 20 uA
 XMM SM GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=1 m=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 10 uA, two units
 XSM IBMEM ONB SM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSD
 XMC SC GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 5 uA, one unit
