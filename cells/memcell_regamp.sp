@@ -11,12 +11,11 @@ XM4 VB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.
 XR1 VDR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=109.5 ; 110 kOhm, 2.2 uA puts D at 0.24 V
 XC1 VDR VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; filters the reference
 
-* hold of the input gate and of the XM3 gate
-* XM1 follows the replica, and XM3 the bias line, for the first microseconds
-* after ON rises; both then keep their gate voltage for the pulse, so the noise
-* of XM4, XM2, XR1 and of the bias line no longer moves D while the memory
-* samples and plays back. Each switch sits in an isolated p-well on its driven
-* side, so a held line has no junction with voltage across it.
+* hold of the input gate
+* XM1 follows the replica for about 3 us after ON rises and then keeps its gate
+* voltage for the pulse, so the noise of XM4, XM2 and XR1 no longer moves D
+* while the memory samples and plays back. The switch sits in an isolated
+* p-well on VB, so the held line has no junction with voltage across it.
 XMHS NR ONB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, in series with 1.2 MOhm
 XRH NR ND VSS sky130_fd_pr__res_high_po w=0.35 l=1200 ; 1.2 MOhm
 XCH VDD ND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=12 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 7 pF while ND is below the inverter threshold, hold about 3 us after ON
@@ -25,13 +24,11 @@ XMSN SAMPLE ND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1
 XMSP SAMPLE ND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XMSN
 XMHB VB SAMPLE VBH VB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VGS 0.7 V at 1.62 V; isolated p-well
 XCHB VBH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, five times the gate capacitance of XM1, so VBH stays put as D moves
-XMHP VBP SAMPLE VBPH VBP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VGS 1.1 V; isolated p-well
-XCHP VBPH VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF against the XM3 gate and its overlap to NB
 
 * output mirror and sink
 XM8 PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 ; gm/ID 15 at 4 uA, 0.2 uA/um
 XM9 CG PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 ; matches XM8, 4 uA
-XM3 NB VBPH VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2 uA, one finger of the bias diode
+XM3 NB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2 uA, one finger of the bias diode
 XM5 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; gm/ID 8 at 2 uA: noise of the XM6 current reaches D through XM1, so low gm and a long gate
 XM6 CG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 ; two fingers of XM5
 XC2 CG VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, dominant pole
