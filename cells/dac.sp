@@ -35,7 +35,7 @@ XCHC IBH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, five times the cascode
 * the source through its level shifter.
 XMHS NR ONB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, in series with 600 kOhm
 XRH NR ND VSS sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kOhm
-XCH VDD ND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=12 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 7 pF while ND is below the inverter threshold
+XCH VDD ND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=12 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 7 pF while ND is below the inverter threshold, hold 1.7 to 1.8 us after ON
 XMHR ND ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties ND as ON falls
 XMSN SAMPLE ND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, to limit the current while ND crosses
 XMSP SAMPLE ND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMSN

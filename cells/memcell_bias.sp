@@ -13,7 +13,7 @@ XMB4 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 nf=5 ad=2.61 as=2.61 pd=
 XMB5 VBPD ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; VBP follows through XMHN and XMHP
 
 * hold of the PMOS line
-* VBP follows the diode for about 3 us after ON rises and is then held for the
+* VBP follows the diode for about 3.5 us after ON rises and is then held for the
 * pulse, so the noise of the bias copy and of XMB1, XMB3 and XMB4 no longer
 * reaches the regulation amplifier, the fine OTA reference and the buffers
 * while the memory samples and plays back. The pair passes VDD while ON is low

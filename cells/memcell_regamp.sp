@@ -12,13 +12,13 @@ XR1 VDR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=109.5 ; 110 kOhm, 2.2 uA puts
 XC1 VDR VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; filters the reference
 
 * hold of the input gate
-* XM1 follows the replica for about 3 us after ON rises and then keeps its gate
+* XM1 follows the replica for about 3.5 us after ON rises and then keeps its gate
 * voltage for the pulse, so the noise of XM4, XM2 and XR1 no longer moves D
 * while the memory samples and plays back. The switch sits in an isolated
 * p-well on VB, so the held line has no junction with voltage across it.
 XMHS NR ONB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, in series with 1.2 MOhm
 XRH NR ND VSS sky130_fd_pr__res_high_po w=0.35 l=1200 ; 1.2 MOhm
-XCH VDD ND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=12 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 7 pF while ND is below the inverter threshold, hold about 3 us after ON
+XCH VDD ND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=12 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 7 pF while ND is below the inverter threshold, hold 3.3 to 3.5 us after ON
 XMHR ND ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; empties ND as ON falls
 XMSN SAMPLE ND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, to limit the current while ND crosses
 XMSP SAMPLE ND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XMSN
