@@ -100,5 +100,7 @@ is high (not in standby), and source_settle reads 4.67 us at ss_cold against 4.6
 before (4.04 us at tt, 3.50 us at ff_hot). The DAC bench steps its code with ON high,
 which the sequencer never does, and the bit edges couple into the held cascode gates.
 Its lsb reads 49.33 uA against 49.98 uA before at tt, of which the amplitude change above
-is half, and DNL is at most 0.12 LSB (ss_cold). The two design failures of the holds themselves are noted under
+is half, and DNL is at most 0.12 LSB (ss_cold). The added devices make the memory transient of the
+model bench about 10% slower per code (41.9 s against 37.9 s at code 15 in a copy of its
+deck at tt). The two design failures of the holds themselves are noted under
 DAC hold on the ON line and DAC hold and bit edges.
