@@ -65,7 +65,7 @@ tran 10p 14u 0 0.2n
 * touch: above VDD it stands across an NMOS to its bulk, below ground across a PMOS
 let vd = v(vdd)[0]
 let thin_max_v = 0
-foreach n on xbias.xmirror.ons xbias.xmirror.onb xbias.xmirror.sd xbias.xmirror.sm xbias.xmirror.sc ibdac ibmem ibcmp xdac.l0 xdac.l1 xdac.l2 xdac.l3 xdac.t0 xdac.t1 xdac.t2 xdac.t3 xdac.q xdac.cm xmb.ons onbm vbp
+foreach n on xbias.xmirror.ons xbias.xmirror.onb xbias.xmirror.sd xbias.xmirror.sm xbias.xmirror.sc ibdac ibmem ibcmp xdac.l0 xdac.l1 xdac.l2 xdac.l3 xdac.t0 xdac.t1 xdac.t2 xdac.t3 xdac.q xdac.cm xdac.ons xdac.onb xdac.sample xdac.sampleb xmb.ons onbm vbp
   let high = vecmax(v($n))
   let low = vd - vecmin(v($n))
   let worst = (high + low + abs(high - low)) / 2

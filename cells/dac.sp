@@ -100,8 +100,13 @@ XIP3 CB3 C3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * enable
 * With ON low the bias stops IB and XMOFF grounds the mirror gate, so both
 * outputs carry no current whatever the code. Thick, as the bit complements.
-XIN ONB ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives XMOFF only
-XIP ONB ON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the nfet for the weaker pfet
+* ONB also reaches the thin gates of XMHS and XMHR. Lightly loaded and with ON
+* edges straight into the inverter, it rang 35 mV above VDD at 1.98 V (ss, 0 C),
+* so XRI slows the input and XCONB holds the output.
+XRI ON ONS VSS sky130_fd_pr__res_high_po w=0.69 l=212 $ 100 kOhm, with its own 17 fF a 2 ns input edge
+XIN ONB ONS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, ONB moves in under 10 ns
+XIP ONB ONS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the nfet for the weaker pfet
+XCONB ONB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF against 0.4 fF of inverter overlap
 XMOFF QD ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ only has to hold QD at 0 V; Q follows through XMHQ
 
 * wire

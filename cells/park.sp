@@ -31,5 +31,6 @@ XMI2 PARK OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * clamp
 XMC ELEC PARK VRET VSS sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=58 pd=414.6 ps=414.6 ; about 100 Ohm at a 1.62 V gate, ss
 
+XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, halves the overlap kick of XMA5 and XMA6 as ONB moves
 Cw_on ON VSS 30f ; wire to the five blocks
 .ends park

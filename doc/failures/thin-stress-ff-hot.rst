@@ -139,12 +139,22 @@ The fine OTA outputs need a change to the OTA itself, for example a power-down s
 keeps OA and OB below VDD, or thick devices on them. The attempts on our own devices are
 recorded in the attempt files on own thin devices at VDD 1.98 V.
 
+The held bias lines added an enable inverter to the DAC whose output ONB also drives the
+thin gates of the hold delay. With ON straight into it and a few fF on its output, ONB
+rang 35 mV above VDD and XMHR reached 2.0144 V at the ss crossing (gate to source). A
+100 kOhm resistor in front of it, 0.1 pF on ONB and 0.2 pF on ON at the park output
+bring the ss crossing back to 2.0014 V, again on OA. ff_hot gives 2.005 V on OA, a few
+mV above the figure before the held lines.
+
 The bench logic_edges (row logic_edge_stress) drives the enable chain, the bias switches
 and the DAC through kit buffers, with ON and the code changing together as the sequencer
 does, runs in about a minute and prints the largest voltage from those nets to the
 opposite rail at VDD 1.98 V. Before the changes, with the bit complements still thin and
-in its list, it gave 2.025 V at ss (a bit complement) and 2.021 V at ff (the bias enable). Now it gives 1.995 V at both, on IBDAC: when a code
-bit falls with ON rising, its legs drop until the dump switch takes them, and the
-cascodes' overlap pulls the bias line, still at ground, 15 mV below it. The channel
-benches never change the code, so only this bench shows that case; before the changes
-it was 12 mV.
+in its list, it gave 2.025 V at ss (a bit complement) and 2.021 V at ff (the bias enable).
+After them it gave 1.995 V at both, on IBDAC: when a code bit falls with ON rising, its
+legs drop until the dump switch takes them, and the cascodes' overlap pulls the bias
+line, still at ground, 15 mV below it. The channel benches never change the code, so
+only this bench shows that case; before the changes it was 12 mV. With the held lines
+the bench also scans the DAC's ONB, SAMPLE and SAMPLEB, and the worst node is now
+SAMPLE at 1.994 to 1.995 V at all three corners: it rests at VDD through the long,
+weak XMSP, and QD lifts it through the gate of XMHQ as the reference turns on.
