@@ -274,7 +274,7 @@ from the CI run with the memory core extracted.
      - unbalanced charge from a brief brown-out, with nothing flagged
      - A low OK now clears the sequencer's synchroniser of vstim_ok at once, so every dip
        parks the channel, shorts the electrode and forces a new calibration.
-     - row vstim_dip_mismatch (the interval after the new calibration): -0.176 to -0.144%, a new calibration 111.7 us after the dip at every corner; logic
+     - row vstim_dip_mismatch (the interval after the new calibration): -0.176 to -0.144% before the repair of row 31, a new calibration 111.7 us after the dip at every corner; logic
        bench, VSTIM lost at every tick of a search
    * - 25
      - The clamp's gate has no more than VDD, so it does not conduct while ELEC and VRET
@@ -329,5 +329,108 @@ edge that takes it; the trim never changes while X integrates; a code change at 
 of a search restarts it cleanly; calibration ends 115 to 120 us after an unaligned reset
 release; the clamp leaks at most 7.2 pA into ELEC in operation and adds 148 to 167 fF;
 and the regulation amplifier fault moves the model's row for the reason its patch gives
-(row model_codes with the fault: -1.35% to +1.43% over the corners in CI). Not checked by these reviews: slow VSTIM ramps with VSTIM late, a metastable
+(row model_codes with the fault: -1.35% to +1.43% over the corners in CI; the fault now aims at model_750, row 38). Not checked by these reviews: slow VSTIM ramps with VSTIM late, a metastable
 comparator, the VREF gate under mismatch, and power-up with VREF late.
+
+Repairs after the review of the channel with its core drawn
+-----------------------------------------------------------
+
+A review of the whole channel with its memory core drawn and extracted read its
+netlists, waveforms at tt, the drawn core, the model, the logic and the flow, and ran
+the channel at codes, loads, intervals and supply crossings that CI does not run. Its
+cases are rows 31 to 36; rows 37 and 38 are smaller faults found with them. Figures in
+the last column name their run; "CI" is the sign-off run of `make check` on a clean
+clone, with the memory core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - After a VSTIM dip the anodic window ran 2 us past the SA edge into shorting,
+       while the electrode still held about 6 nC of the cut pulse. 0.11 to 0.13 nC of
+       discharge through SS counted as anodic charge (vstim_dip_mismatch -0.14 to
+       -0.18%), and a cut pulse was shorted for only 180 us before the channel
+       calibrated again.
+     - a row measured the electrode, not the channel
+     - Both phase windows end 100 ns past their own SK and SA switch edges. A loss of
+       vstim_ok during a pulse makes the wait before the next calibration a whole
+       interval (200 ticks), and a second loss starts it again.
+     - rows elec_left_750, elec_left_100 and elec_left_dip (charge on the electrode
+       when an interval starts); vstim_dip at tt: -0.0012 nC left, mismatch +0.068%, new
+       calibration 1011.7 us after the dip; sequencer bench, loss in a pulse, a second
+       loss and a 3 ns dip (the RTL before the change fails three of its checks)
+   * - 32
+     - Held-current noise of 0.121% (three sigma) at code 15 and 0.148% at code 2
+       against the plan's 0.03%, 71% of it 1/f noise of the reference chain, and no
+       row judged it.
+     - a spread from pulse to pulse, and one sample of it frozen into the trim
+     - The DAC's leg gates, the regulation amplifier's input gate and the memory's PMOS
+       bias line are held on capacitors a few microseconds after ON rises, before the
+       memory samples; longer DAC elements with a 20 uA reference.
+     - rows noise_750 (met, 0.026% at tt) and noise_100 (0.060% at tt, out of reach
+       with three recorded attempts: M_c and the source's reference alone give 0.041%
+       at code 2), model_noise bench
+   * - 33
+     - The coarse hold step (-0.31 mV on GC, -0.45% of the held current) took 53 to 59%
+       of the fine OTA's input range, and at ff with high passives X still moved when
+       FINE opened; that crossing never ran under mismatch.
+     - the fine loop might not settle under mismatch at a crossing
+     - The outer coarse switch is thick on COARSEI and opens after the inner one, a
+       half-size dummy on GC takes back the inner switch's charge, and the inner switch
+       and dummy sit in an isolated p-well on MC.
+     - memory bench, three corners: step on GC under 10 uV; rows fine_settle and
+       fine_settle_mismatch (ten samples); memory at ff_hot_rc_high with ten samples in
+       the crossings note, settling within 2.85 us
+   * - 34
+     - At ss, 0 C, VDD 1.98 V and VSTIM 5.5 V our own devices reached 2.040 V and the
+       kit buffer 2.055 V, while the pending reasons said ff_hot only.
+     - thin-oxide stress at a corner inside the ranges
+     - Thick bit complements and dump switches in the DAC, a thick park cell, slowed
+       inputs and loaded outputs on the inverters behind kit buffers. What is left lies
+       in the kit buffer and in the fine OTA outputs, which any kick past the rail takes
+       over 1.98 V at that VDD.
+     - row thin_own_stress_750_ss_high (2.0014 V on the fine OTA output) and bench
+       logic_edges (row logic_edge_stress, 1.994 to 1.995 V), both out of reach with four
+       recorded attempts; the kit buffer rows out of reach with three
+   * - 35
+     - The fine pair's diffusion broke into five islands, so XMF1 and XMF2 sat at
+       different distances from diffusion edges (5.6 mV of gate voltage through the kit
+       model's sa and sb), and no check guarded the centroids of the matched arrays.
+     - matching worse than drawn
+     - Each pair unit gets an island of its own, so both devices see the same
+       surroundings; the drawn size is printed from the cell's bounding box.
+     - tests/test_layout.py on the built GDS (centroids of C_f1, C_f2 and of the two
+       devices' fingers, gate distances to the diffusion edges); a patched layout with
+       every C_f1 unit above every C_f2 unit still passes LVS and the test finds it
+       18.8 um off centre
+   * - 36
+     - The model's injection terms were computed but never compared with the measured
+       untrimmed error, so a wrong term would still pass model_agreement.
+     - a model equation that no row could catch
+     - The model prints the closure of its terms against the measured error, overall
+       and for the coarse step, and marks a code whose search ends on an end code as
+       blocked instead of giving it a mismatch.
+     - rows model_closure, model_coarse_closure and model_blocked; model_noise at tt:
+       closure -0.032 pp, coarse closure +0.024 pp, no blocked code
+   * - 37
+     - The comparator's resolution was found on a x2 ladder, so a sample at the limit
+       only lay somewhere between 15.6 and 31.25 nA; the source's device comments gave a
+       gm/ID of 12 where the operating point gives 3.1.
+     - a figure that could not fail where it mattered
+     - Bisection to 1 nA after a 125 nA trial of the opposite sign; comments corrected.
+     - comparator_trial: 5 nA at tt, worst sample 17 nA (sample 7)
+   * - 38
+     - On a loaded machine the model bench ran past signoff's 10-minute limit, so
+       model_codes had no value and CI failed.
+     - CI failed for time
+     - The every-code sweep runs only in the nominal runs, each command bench carries a
+       time limit of at least three times its unloaded run, the planted regulation
+       amplifier fault aims at model_750 on the short model_noise bench, and CI prints
+       each bench's wall time.
+     - wall-time table of the CI run

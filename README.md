@@ -168,8 +168,10 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 machines (`signoff help`). It runs the benches at the corners, holds every figure to
 its limit and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its
-reason; CI prints that list. The locked limits are an exact copy in
-`signoff/channel.limits.toml`, which `signoff/channel.toml` includes.
+reason; CI prints that list. CI runs `signoff run --release`, under which an open row
+may only stand if it is measured, listed there and carries the records of three attempts
+(`out_of_reach`), which here are the files in `doc/attempts/`. The locked limits are an
+exact copy in `signoff/channel.limits.toml`, which `signoff/channel.toml` includes.
 
 ## Commands
 
@@ -179,8 +181,8 @@ comparator, one interval), then plot one interval into `doc/channel_750_tt.png`:
     make channel
 
 Run the tests, which is what CI runs: build everything from source, the project's own
-tests, then `signoff run` on every configuration in `signoff/`, then print the pending
-list:
+tests, then `signoff run --release` on every configuration in `signoff/` (`make
+release`), with the wall time of each bench, then print the pending list:
 
     make check
 
@@ -225,7 +227,10 @@ Departures from the plan, each with its reason:
 - The fine storage switches are pairs of nfet_g5v0d10v5 gated from the 2.5 V rail,
   still with a unity-gain buffer on each middle node. The fine OTA outputs and the fine
   pair gates sit at 0.9 to 1.3 V, which an nfet_01v8 gated from a 1.62 V core passes
-  only with 70 MOhm at ss and 0 C. The coarse switch stays a pair of nfet_01v8.
+  only with 70 MOhm at ss and 0 C. The coarse switch keeps an nfet_01v8 on the stored
+  gate, with a half-size dummy and in an isolated p-well on MC, behind a thick outer
+  switch on COARSEI that opens after it. The step on the stored gate fell from 0.31 mV
+  to under 10 uV (memory bench, three corners, memory core extracted).
 - The memory cascode sits in an isolated p-well with its body on D, so its gate needs no
   stage on VSTIM.
 - The memory is split into the drawn core `memcell` (M_c, C_c, the fine pair with its
@@ -255,7 +260,7 @@ Departures from the plan, each with its reason:
 - A block the plan does not have, park, gates ON with vstim_ok directly and clamps ELEC
   to VRET from VDD while vstim_ok is low. Without it a VSTIM loss at the end of a
   cathodic phase pulled ELEC and the parked memory below ground and put up to 2.42 V
-  across thin devices (`doc/failures/vstim-loss-stress.rst`).
+  across thin devices (failure note "Thin devices past 1.98 V through a VSTIM loss").
 - The TRIM pins are gone: the trim comes from the on-chip search only.
 - A pulse cut short by a VSTIM loss or dip keeps its electrode shorted for a whole
   interval (200 ticks) after vstim_ok returns, before the channel calibrates or pulses
