@@ -331,3 +331,150 @@ release; the clamp leaks at most 7.2 pA into ELEC in operation and adds 148 to 1
 and the regulation amplifier fault moves the model's row for the reason its patch gives
 (row model_codes with the fault: -1.35% to +1.43% over the corners in CI). Not checked by these reviews: slow VSTIM ramps with VSTIM late, a metastable
 comparator, the VREF gate under mismatch, and power-up with VREF late.
+
+Review of the abort wait, the charge windows, the coarse switch and the held lines
+-----------------------------------------------------------------------------------
+
+The changes that answered the review of the drawn core were then worked through case by
+case: the 200-tick wait after a cut pulse, the charge windows bounded at the switch edges,
+the coarse switch with its dummy, the held bias lines, the slowed logic inputs of the
+thin-oxide fixes, the islands of the fine pair and the model closures. The runs were
+Icarus testbenches of our own on the sequencer's RTL, outside the repository, the vstim_dip
+and vstim_loss_end benches at tt, the memory bench at codes 2 and 15 at the three corners
+and at code 1 at tt, at ff_hot and at 70 C, the bias_op, source_on and sequencer benches,
+and in a copy of the project four bench variants: the memory deck with ON held high for
+65 ticks, the same deck with the code stepped while ON is high, the logic_edges deck
+timing the ON and bit edges, and the model bench at tt with its closures recomputed for a
+reversed sign. Wherever a bench holds the memory core it was simulated from its
+extraction, and the other blocks from their schematics. Every row met its limit at its
+own conditions in these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - A reset clears the flag that keeps a cut pulse shorted for a whole interval. With
+       RST_N held low through a VSTIM loss in the cathodic phase, as the first supply
+       rule under Operating conditions in the datasheet reads, and released a tick after
+       vstim_ok returns, SS opens for the next pulse 25.5 ticks after VSTIM is back. A
+       one-tick reset 30 ticks into the wait leaves 54 ticks of shorting.
+     - unbalanced charge after a brown-out that the system answers with a reset, which
+       no row sees
+     - After every reset release the sequencer starts no interval until 200 ticks have
+       passed, with SS closed until then. Calibration still runs at once, so cal_time is
+       unchanged, and the first pulse after a reset comes up to 1 ms later. The sequencer
+       bench adds a reset during the wait and one held through a loss.
+     - Icarus testbench outside the repository. In vstim_dip at tt the cut pulse left
+       38.7 nC on the electrode, and the shorting had brought it to 13.4 nC after 25.5
+       ticks, 3.4 nC after 54 ticks and 0.003 nC after 200 ticks.
+   * - 32
+     - A CODE change during calibration restarts it with ON still high, so the DAC code
+       changes while Q and IBH are held. The DAC cell and the note DAC hold and bit edges
+       say that the code changes only while ON is low. ON then stays high from the first
+       start of the search to the end of the first anodic phase, 101 ticks after three
+       changes and 65 ticks with none. A step from code 2 to 15 with the lines held left
+       IBH 2.9 to 4.2 mV and Q 0.33 to 0.47 mV below a fresh hold, and the source at
+       code 15 0.24% (ff_hot) to 0.39% (ss_cold) low.
+     - low, because the memory samples the same source and the balance holds, but the
+       first pulse after such a restart is weak by that much
+     - A code change in calibration goes through one tick with ON low, so that the lines
+       are sampled again at the new code, and the sequencer bench checks that the DAC
+       code never moves while ON is high. The comment and the note then hold as written.
+     - Icarus testbench outside the repository. A copy of the memory deck with ON high
+       for 145 us and the code stepped from 2 to 15 at 60 us, against a fresh hold at
+       code 15 (tt, ss_cold and ff_hot).
+   * - 33
+     - Since the coarse dummy, both injection terms are too small for the closure rows to
+       see their sign. At tt the fine injection is at most 0.0003 pp at every code and the
+       coarse injection 0.003 to 0.015 pp. With the sign of the fine injection reversed,
+       model_closure goes from -0.0393 to -0.0392 pp. With the coarse injection reversed,
+       model_coarse_closure goes from 0.0003 to -0.0049 pp at code 15 (0.062 to 0.031 pp at
+       code 1, which no row judges). Both limits are 0.1 pp. The first closure now tests
+       only the X step term, 0.066 to 0.161 pp.
+     - rows that cannot fail for the reason they exist
+     - Judge the injection equations where the injection is large: a core deck in the
+       model bench with the dummy's gate held low, so that the hold step is about -0.3 mV
+       as before the dummy, with its coarse closure held to 0.1 pp, and the reversed sign
+       planted as a fault that this row must catch. Channel model should say what the
+       closures still test.
+     - model bench at tt in a copy of the project, with the closures recomputed from the
+       printed terms for one reversed sign
+   * - 34
+     - fine_repeat and fine_settle are judged at code 15 only. At code 1 the second of the
+       memory bench's three samplings reads 0.034 pp (tt) and 0.029 pp (ff_hot) below the
+       other two, beyond the 0.025% that fine_repeat holds, and the fine loop settles in
+       4.71 us at tt and 5.05 to 5.12 us at 70 C, against the 5 us of fine_settle. At code
+       15 the same runs give 0.002 to 0.009% and 0.85 to 2.15 us.
+     - margin that no row sees, about a seventh of a trim step at code 1
+     - Judge both rows at code 1 as well, as droop_code1 does for the droop, and find why
+       the second sampling differs. It is the one that follows the bench's 25-tick hold.
+       The single tick with ON low before it is not the cause, because with 50 us there
+       instead it still read 0.034 pp low (tt).
+     - memory bench at code 1 (tt, ff_hot, and tt and ss_cold at 70 C) and at code 15
+       (tt, ss_cold, ff_hot). A copy of its deck with ON low for 50 us before the second
+       sampling (tt, code 1).
+
+The cases that held, with their figures:
+
+* The 200-tick wait. A loss at every tick of an interval, as a 3 ns dip in the middle of
+  a tick, a 3 ns dip just after a rising edge or a 2-tick loss, gave a new calibration
+  exactly 203 ticks after vstim_ok returned, with the channel parked (SS, SD and SR
+  closed, ON, SX, SK, SA, COARSE, LEAD, trim and strobe open) all the while. A loss in
+  the last tick lets the next interval start for one tick (ON, SX and COARSE, never SK)
+  before the third synchroniser flop parks it, and that interval's loss then gets the
+  whole wait too. A loss at any tick of a calibration gives the 20-tick wait (a new
+  search 23 ticks after vstim_ok returns), and a second loss 1 to 198 ticks into the
+  wait starts it again. CAL_DONE falls with the loss, and CAL_FAULT keeps its value
+  until the next search, which clears it. The sequencer bench passed (row sequencer, 0
+  failures), its late vstim_ok case included.
+* The charge windows. In vstim_dip at tt the channel calibrated again 1011.7 us after
+  the dip and the next interval gave +0.068% (vstim_dip_mismatch) with 0.0012 nC on the
+  electrode at its start (elec_left_dip). Both windows open with under 2 nA flowing. The
+  anodic window closes with 0.5 uA of shorting current, and the 2 us after it carry 1.0
+  pC, 0.0013% of the phase. The simulator steps 0.03 to 0.7 ns at the four switch edges,
+  so no edge falls between distant saved points. The widths were 100.006 and 99.999 us.
+  No bench takes a balance from a cut pulse.
+* The coarse hold step. XMS3 follows COARSE, XMS1 and XMS2 follow it through a level
+  shifter and XMD through 0.2 MOhm and 1 pF, so the order holds by construction at every
+  corner. The step was -0.005 to +0.010 mV at code 15, -0.003 to +0.008 mV at code 2 and
+  +0.001 to +0.007 mV at code 1 over the corners and temperatures (+0.0095 mV at ff_hot
+  and code 15, where the note Coarse hold step that a dummy alone could not take back
+  gives -0.005 to -0.002 mV). The droop at 70 C was +0.009 to +0.022% at code 1 and
+  +0.003 to +0.009% at code 15, against the 0.2% of the droop rows. The largest voltage
+  across any of our thin devices over the whole of vstim_dip and vstim_loss_end at tt,
+  power-up included, was 1.828 V, and the loss gave -27.9 nC (vstim_loss_end_imbalance,
+  the electrode discharged).
+* The held lines. With ON high for 65 ticks at 70 C, Q and IBH moved by 0.1 uV at most,
+  VBH by +105 to +167 uV and VBP by +182 to +261 uV over 314 us. D moved by 2.4 uV at
+  most, the source by 0.0002% at most and the held sink by +0.007 to +0.021%, the coarse
+  droop included. ON falls at tick 49 of every interval, so the longest hold is a
+  calibration running into its first pulse, 65 ticks, and longer only with the code
+  changes of row 32. The bias draws 13.9, 15.8 and 18.0 uA in standby at ss_cold, tt and
+  ff_hot (bias_standby), and the hold circuits have no static path while ON is low. The
+  source settles in 4.67, 4.04 and 3.50 us at code 1 (source_settle) and the fine loop
+  in 0.85 to 2.15 us at code 15, both well before the coarse hold at tick 3.
+* The slowed logic inputs. At ss_cold ON leaves the park block 7.4 ns (rising) and 9.2
+  ns (falling) after the kit buffer, the blocks' own ON inverters switch 8.1 to 12.0 ns
+  after it and the source's shifter 9.3 and 12.7 ns after it. The DAC bit complements
+  follow their bits in 0.25 to 0.69 ns. At tt and ff_hot these are 3.2 to 7.8 ns. ON
+  moves only at tick 0 and with SA's opening edge, and the strobes run in calibration,
+  so no slowed edge comes near a strobe, and the source's later turn-off stays inside
+  the anodic window's 100 ns.
+* The fine pair. The layout as it was before the islands fails the layout test on its
+  surroundings, and the built core passes it. Every finger of XMF1 and XMF2 sits 0.29
+  and 1.58 um from its island's edges, 0.69 um from the neighbouring islands and 0.79
+  and 1.77 um from the next gates, and the centroids of the two gates and of the two
+  capacitors coincide.
+* Blocked codes. The model bench at tt blocked no code, and its test with a blocked code
+  gives that code no mismatch figure.
+
+Not checked here: the channel_750 and channel_100 benches at any corner, so neither the
+standby_uw nor the width rows, vstim_dip and vstim_loss_end at ss_cold and ff_hot, the
+powerup and vstim_late benches, the model bench at ss_cold and ff_hot, the model_noise
+bench, any mismatch sample, and the sequencer at gate level with delays.
