@@ -150,8 +150,9 @@ An interval runs as follows, in ticks from its start:
        bias and the logic is off.
 
 CODE and EN are taken only between intervals, so a started interval always finishes.
-A new code is calibrated before the next interval, and a code change during a search
-restarts it.
+A new code is calibrated before the next interval. A code change during a search parks
+the channel for one tick with ON low and then restarts the search at the new code, so
+the DAC never changes its code while its bias lines are held.
 
 Calibration
 -----------

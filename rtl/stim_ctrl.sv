@@ -155,10 +155,12 @@ module stim_ctrl (
 
         CAL:
           if (code_sync != code_held) begin
-            // new code during the search: start again at that code
-            code_next = code_sync;
+            // New code during the search: one tick parked with ON low, then a new search
+            // at that code. The DAC's leg gates are held while ON is high, so its code
+            // may only change while ON is low.
+            state_next = WAIT;
             tick_next = '0;
-            if (code_sync == '0) state_next = IDLE;
+            wait_next = 8'd1;
           end else if (tick == 8'(CAL_TICKS - 1)) begin
             calibrated_next = 1'b1;
             fault_next = search == 5'd0 || search == 5'd31;

@@ -273,13 +273,13 @@ module tb_search;
       stop_pulses();
     end
 
-    // CODE change at every tick of a search: a new search at the new code
+    // CODE change at every tick of a search: one tick parked, then a new search at the new code
     for (int t = 0; t <= 16; t++) begin
       launch(5.95 - t, first, base);
       ticks(3 + t);
       count = searches;
       launch(t - 8.05, second, base);
-      expect_search(second, base + 3, 40, $sformatf("code change at search tick %0d", t));
+      expect_search(second, base + (t <= 13 ? 4 : 3), 40, $sformatf("code change at search tick %0d", t));
       check(searches - count == (t == 14 || t == 15 ? 2 : 1),
             $sformatf("code change at search tick %0d: %0d searches finished", t, searches - count));
     end

@@ -37,6 +37,19 @@ module tb_stim_ctrl;
     end
   endtask
 
+  // The DAC code only changes while ON is low, since the DAC holds its leg gates while
+  // ON is high: sampled a quarter tick after every edge
+  logic on_before = 1'b0;
+  logic [3:0] dcode_before = 4'd0;
+  always @(clk) begin
+    #(TICK / 4);
+    if (on_before && on && dcode !== dcode_before) begin
+      check(1'b0, $sformatf("DAC code moved from %0d to %0d with ON high", dcode_before, dcode));
+    end
+    on_before = on;
+    dcode_before = dcode;
+  end
+
   // Every pulse: cathodic and anodic windows of 20 ticks, a 4-tick gap, SX opening on
   // the SK edge, and an anodic phase after every cathodic one before anything else starts
   realtime sk_rise, sa_rise, sk_fall, sx_fall;
@@ -111,9 +124,10 @@ module tb_stim_ctrl;
   int patterns_checked = 0;
   task automatic follow(input logic calibration);
     int last = calibration ? 32 : 120;
+    logic [3:0] started = code;
     #(TICK / 4);
     for (int h = 0; h < last; h++) begin
-      if (aborted || (h >= 6 && coarse)) return;
+      if (aborted || code !== started || (h >= 6 && coarse)) return;
       // FINE may stay high through a restart of calibration, so its first half tick is free
       if ((outputs | (h == 0 ? 14'b00000000100000 : 14'b0)) !==
           (expected(calibration, h) | (h == 0 ? 14'b00000000100000 : 14'b0))) begin
