@@ -110,14 +110,21 @@ vstim_ok also holds the sequencer idle while VREF is missing (its trip is in the
 below), so a missing reference parks the channel instead of calibrating a zero current.
 While vstim_ok is low, the park block turns the bias, DAC, memory and comparator off at
 once, without waiting for the sequencer's synchroniser, and a clamp powered from VDD
-shorts ELEC to VRET. The electrode then discharges into its return instead of being
-pulled below ground by a falling VRET.
+shorts ELEC to VRET once both are below about 1 V (VDD less a thick threshold). The
+electrode then discharges into its return instead of being pulled below ground by a
+falling VRET. With VRET still near 2.7 V the clamp does not conduct.
 
 A loss of VSTIM inside an interval, however short, cuts its pulse and can leave the
 charge of a whole cathodic phase on the electrode (75 nC at code 15). The sequencer then
 keeps the channel parked, with SS shorting ELEC to VRET, for a whole interval (200 ticks)
 after vstim_ok returns, and only then calibrates again. A second loss during that time
 starts the 200 ticks again. A loss outside an interval keeps the 20-tick wait.
+
+A reset clears the sequencer's record of a cut pulse. If the chip answers a VSTIM loss
+with a reset, RST_N must therefore stay low until 200 ticks (1 ms) after VSTIM is back;
+the channel is parked with SS closed throughout the reset. Released a tick after vstim_ok
+returns, the next pulse would start after 25.5 ticks of shorting, with 13 nC of a cut
+750 uA pulse still on the electrode (vstim_dip at tt, decay of the cut pulse's charge).
 
 Operation
 ---------

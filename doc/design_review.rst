@@ -523,6 +523,16 @@ own conditions in these runs.
        (tt, ss_cold, ff_hot). A copy of its deck with ON low for 50 us before the second
        sampling (tt, code 1).
 
+What became of these rows: row 40 is repaired. A code change in calibration now parks
+the channel for one tick with ON low before the new search, and the sequencer bench
+checks at every half tick that the DAC code never moves while ON is high (the RTL
+before the repair fails that check at every tick of the restart loop). Row 39 is met by
+a rule in the datasheet (RST_N held low until 200 ticks after VSTIM is back), because
+the proposed repair puts 1 ms between every reset release and the first pulse, which
+would double the length of every channel bench; it stays open in the RTL. Rows 41 and 42
+are open: neither a core deck with the dummy held off nor rows at code 1 were built, and
+the figures above are the ones that stand.
+
 The cases that held, with their figures:
 
 * The 200-tick wait. A loss at every tick of an interval, as a 3 ns dip in the middle of
@@ -562,7 +572,8 @@ The cases that held, with their figures:
   ff_hot (bias_standby), and the hold circuits have no static path while ON is low. The
   source settles in 4.67, 4.04 and 3.50 us at code 1 (source_settle) and the fine loop
   in 0.85 to 2.15 us at code 15, both well before the coarse hold at tick 3.
-* The slowed logic inputs. At ss_cold ON leaves the park block 7.4 ns (rising) and 9.2
+* The slowed logic inputs. Before 0.2 pF went on ON (the fourth attempt on own thin
+  devices), at ss_cold ON left the park block 7.4 ns (rising) and 9.2
   ns (falling) after the kit buffer, the blocks' own ON inverters switch 8.1 to 12.0 ns
   after it and the source's shifter 9.3 and 12.7 ns after it. The DAC bit complements
   follow their bits in 0.25 to 0.69 ns. At tt and ff_hot these are 3.2 to 7.8 ns. ON

@@ -24,6 +24,7 @@ with the isolation device, a level shifter's delay after XMS3, and adds the 1 um
 XMD, driven through an inverter from a copy of COARSE slowed by 0.2 MOhm and 1 pF, so
 that XMD turns on after XMS3 has opened. A first version kept XMS2 thin behind that RC
 and drove XMD from a thin inverter, and both gates were kicked past the rail by the
-switches themselves (see the note on the coarse dummy drive). The step is now between
--0.005 and -0.002 mV at the three corners, and the fine OTA input ends within 10 mV of
-balance (memory bench, extracted core).
+switches themselves (see the note on the coarse dummy drive). With the isolated p-well
+of the note on the dummy's leakage as well, the step at code 15 is between -0.005 and
++0.010 mV at the three corners, and the fine OTA input ends within 10.3 mV of balance
+(memory bench, extracted core).
