@@ -25,6 +25,6 @@ XMD, driven through an inverter from a copy of COARSE slowed by 0.2 MOhm and 1 p
 that XMD turns on after XMS3 has opened. A first version kept XMS2 thin behind that RC
 and drove XMD from a thin inverter, and both gates were kicked past the rail by the
 switches themselves (see the note on the coarse dummy drive). With the isolated p-well
-of the note on the dummy's leakage as well, the step at code 15 is between -0.005 and
-+0.010 mV at the three corners, and the fine OTA input ends within 10.3 mV of balance
-(memory bench, extracted core).
+of the note "Dummy junctions on the coarse gate" as well, the step at code 15 is between
+-0.005 and +0.010 mV at the three corners, and the fine OTA input ends within 10.3 mV of
+balance (memory bench, extracted core).
