@@ -237,27 +237,28 @@ stock OpenROAD flow on sky130_fd_sc_hd.
 Limitations
 -----------
 
-The figures that the channel does not meet are listed with their reason in the pending
-list of the sign-off configuration, which CI prints. At this release they are all
-thin-oxide stress rows at ff_hot, where VDD is 1.98 V, exactly the limit:
+The figures that the channel does not meet stand in the pending list of the sign-off
+configuration, which CI prints, each with its reason and the records of its attempts.
+They are all rows of our own, and the release run lets them stand as out of reach:
 
-- The kit's sky130_fd_sc_hd__buf_2 buffers between the logic and the analog blocks
-  overshoot their rail for under a nanosecond on every logic edge. The largest figure is
-  at the CLK input buffer.
-- Our own inverters fed from those buffers (the DAC's bit complements first) ring 20 to
-  40 mV above VDD on the same edges.
+- Thin-oxide stress at VDD 1.98 V. That is exactly the limit of a thin device, so any
+  kick past a rail fails. The kit's sky130_fd_sc_hd__buf_2 buffers between the logic and
+  the analog blocks overshoot their rail for under a nanosecond on every logic edge
+  (2.055 V at ff_hot, at the CLK input buffer). Our own devices stay within a few mV of
+  the rails, with the fine OTA outputs worst: 2.005 V at ff_hot and 2.001 V at ss, 0 C,
+  VDD 1.98 V and VSTIM 5.5 V. The DAC's hold control reaches 1.995 V in the bench that
+  switches the enable chain and the code through kit buffers. At VDD 1.8 V (tt) and
+  1.62 V (ss_cold) every thin device stays inside 1.98 V, through power-up, a VSTIM loss
+  and a VSTIM dip included.
+- Held-current noise at code 2. The model's estimate from .noise of the memory while it
+  samples is 0.024% to 0.028% of the current at code 15 (three sigma), inside the 0.03%
+  that the plan gives it, and 0.058% to 0.064% at code 2, where the memory device M_c
+  and the source's reference device alone give 0.041% (per-device split of the noise
+  deck at tt). Calibration freezes one sample of it into the trim until the next
+  calibration. The transistor runs cannot show it, because ngspice's devices are silent
+  in transient.
 
-At tt and ss_cold every thin device stays well inside 1.98 V, through power-up, a VSTIM
-loss and a VSTIM dip included.
-
-Two figures are not rows of the specification but are worth knowing. The model's
-estimate of held-current noise, from .noise of the memory while it samples, is 0.115%
-to 0.125% of the current (three sigma, model bench in the CI run), four times its share
-of the mismatch budget.
-The transistor runs cannot show it, because ngspice's devices are silent in transient.
-And after a short dip of VSTIM below the vstim_ok trip the channel parks and calibrates
-again as it should, but the first interval after that gives -0.14% to -0.18% against
-+0.01% to +0.05% in an ordinary interval (vstim_dip and channel_750 in the CI run). In a
-separate run of vstim_dip at tt the held cathodic current matched an ordinary interval's
-and the anodic current was 0.17% higher, so the source drifts during that interval. The
-cause has not been found yet. The mismatch stays inside the specification.
+After a short dip of VSTIM below the vstim_ok trip inside an interval, the channel parks,
+shorts the cut pulse for a whole interval and calibrates again. The first interval after
+that starts with -0.0015 to -0.0012 nC on the electrode and gives +0.065% to +0.084%,
+as an ordinary interval does (+0.065% to +0.085%, channel_750).

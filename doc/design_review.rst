@@ -329,7 +329,7 @@ edge that takes it; the trim never changes while X integrates; a code change at 
 of a search restarts it cleanly; calibration ends 115 to 120 us after an unaligned reset
 release; the clamp leaks at most 7.2 pA into ELEC in operation and adds 148 to 167 fF;
 and the regulation amplifier fault moves the model's row for the reason its patch gives
-(row model_codes with the fault: -1.35% to +1.43% over the corners in CI; the fault now aims at model_750, row 38). Not checked by these reviews: slow VSTIM ramps with VSTIM late, a metastable
+(row model_codes with the fault: -1.35% to +1.43% over the corners in CI; on the resized amplifier of row 32 the same slip turns the sink off, and the fault now aims at trim_range, row 38). Not checked by these reviews: slow VSTIM ramps with VSTIM late, a metastable
 comparator, the VREF gate under mismatch, and power-up with VREF late.
 
 Repairs after the review of the channel with its core drawn
@@ -431,7 +431,7 @@ clone, with the memory core extracted.
      - CI failed for time
      - The every-code sweep runs only in the nominal runs, each command bench carries a
        time limit of at least three times its unloaded run, the planted regulation
-       amplifier fault aims at model_750 on the short model_noise bench, and CI prints
+       amplifier fault aims at trim_range on the memory bench, and CI prints
        each bench's wall time.
      - wall-time table of the CI run
 

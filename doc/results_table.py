@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+COUNTS = {3: "three", 4: "four", 5: "five"}
 VIEWS = {"model": "model", "model_noise": "model", "logic": "RTL", "sequencer": "RTL", "flow": "routed"}
 
 
@@ -93,7 +94,8 @@ def main():
             elif item and item["status"] == "pass":
                 status = "met"
             elif item and item.get("may_stand"):
-                status = "out of reach, three attempts recorded"
+                attempts = len(row.get("out_of_reach", []))
+                status = f"out of reach, {COUNTS.get(attempts, attempts)} attempts recorded"
             elif is_pending(name, keys):
                 status = "pending"
             elif not item:

@@ -45,115 +45,138 @@ at 750 uA. The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The table is written by `doc/results_table.py` from the report of
-`signoff run signoff/channel.toml` in CI. Every block is hand-written transistors; the
-memory core `memcell` is simulated from its layout's extraction wherever a bench holds
-it, and the other blocks from their schematics with estimated wire loads. Each row gives
-the worst figure over its corners or samples. Rows marked "own" are the project's rows for
-the design-review cases and the block budgets; the others are the locked rows of the
-specification. The model rows are figures of the Python model, the logic rows come from the RTL in
-Icarus and the flow rows from the routed sequencer. In this run every row is met except
-the thin-oxide stress rows at ff_hot, which stand in `signoff/pending` with their reason.
-The run took 1391 s on 8 cores (`.ci/run` on a clean clone).
+`signoff run signoff/channel.toml --release` in CI. Every block is hand-written
+transistors; the memory core `memcell` is simulated from its layout's extraction wherever
+a bench holds it, and the other blocks from their schematics with estimated wire loads.
+Each row gives the worst figure over its corners or samples. Rows marked "own" are the
+project's rows for the design-review cases and the block budgets; the others are the
+locked rows of the specification. The model rows are figures of the Python model, the
+logic rows come from the RTL in Icarus and the flow rows from the routed sequencer.
+
+Every locked row is met. Ten own rows are not, and stand in `signoff/pending` as out of
+reach with their recorded attempts (`doc/attempts/`), which the release run accepts. Nine
+are thin-oxide stress rows at VDD 1.98 V, the limit of a thin device, where any kick past
+a rail fails: the kit's buffers reach 2.055 V and our own devices 2.005 V. The tenth is
+the model's held-current noise at code 2, 0.064% against 0.03%. The table comes from the
+CI run of this design on a clean clone, which took 4749 s on 8 cores, 3663 s of it for
+the channel's rows.
 
 | Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
 |---|---|---|---|---|---|---|
-| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05208 % at ss_cold | met |
-| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.10535 % at tt | met |
-| droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0722125 % at tt temp=70 | met |
-| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.0733477 % at tt temp=70 sample 5 | met |
-| trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0498424 % at ff_hot | met |
-| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.0563242 % at tt sample 8 | met |
-| source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.047055 % at ff_hot vstim=4.5 | met |
-| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0416324 % at ss_cold vstim=4.5 | met |
-| amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 749.583 uA at tt | met |
-| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 854.824 uA at ff_hot | met |
-| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | 122.555 us at ss_cold | met |
-| standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 29.816 uW at tt | met |
-| bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 82.98 deg at ff_hot | met |
-| fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 89.01 deg at ss_cold | met |
-| cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 75.72 deg at ff_hot | met |
+| mismatch_750 | channel_750.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.08488 % at ss_cold | met |
+| mismatch_100 | channel_100.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.07661 % at ff_hot | met |
+| droop | memory.droop_pct | tt, ss_cold, ff_hot, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | 0.00871722 % at ff_hot temp=70 | met |
+| droop_mismatch | memory.droop_pct | tt, 10 mismatch samples, temp 70 | memcell extracted, rest schematic | -0.2 to 0.2 % | 0.00996146 % at tt temp=70 sample 7 | met |
+| trim_range | memory.error_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -3.75 to 4 % | 0.0782671 % at tt | met |
+| trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.0670593 % at tt sample 4 | met |
+| source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0443418 % at ff_hot vstim=4.5 | met |
+| sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0479954 % at ff_hot vstim=4.5 | met |
+| amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 745.296 uA at tt | met |
+| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 850.993 uA at ff_hot | met |
+| cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | 122.554 us at ss_cold | met |
+| standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 29.842 uW at tt | met |
+| bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 81.43 deg at ff_hot | met |
+| fine_stability | loops.fine_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 87.4 deg at ss_cold | met |
+| cascode_stability | loops.cascode_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 72.62 deg at ff_hot | met |
 | buffer_stability | loops.buffer_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 80.2 deg at ff_hot | met |
-| bias_startup | startup.settle_us | tt, ss_cold, ff_hot | schematic | <= 50 us | 0.374 us at ss_cold | met |
-| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01557 pp at tt | met |
-| model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.15381 % at tt | stretch, not judged |
-| model_spread | model.mismatch_750_pct | tt, 10 mismatch samples | model | -0.5 to 0.5 % | -0.1221903 % at tt, 3sigma of 10 samples | stretch, not judged |
+| bias_startup | startup.settle_us | tt, ss_cold, ff_hot | schematic | <= 50 us | 0.373 us at ss_cold | met |
+| model_agreement | channel_750.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.02748 pp at ff_hot | met |
+| model_every_code | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.14449 % at ff_hot | stretch, not judged |
+| model_spread | model.mismatch_750_pct | tt, 10 mismatch samples | model | -0.5 to 0.5 % | 0.2652956 % at tt, 3sigma of 10 samples | stretch, not judged |
 | logic_bench | logic.failures | tt | RTL | <= 0 | 0 at tt | met |
 | logic_reset | logic.reset_unknowns | tt | RTL | <= 0 | 0 at tt | met |
 | flow_violations | flow.route_violations | tt | routed | <= 0 | 0 at tt | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | tt | routed | >= 0 ns | 1497.164 ns at tt | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | 0.7355 ns at tt | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | 1498.931 ns at tt | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | 0.2353 ns at tt | met |
-| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
-| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | pending |
+| flow_setup_slow | flow.setup_slack_slow_ns | tt | routed | >= 0 ns | 1497.218 ns at tt | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | tt | routed | >= 0 ns | 0.9099 ns at tt | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | tt | routed | >= 0 ns | 1498.946 ns at tt | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | tt | routed | >= 0 ns | 0.2502 ns at tt | met |
+| thin_stress_750 (own) | channel_750.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | out of reach, three attempts recorded |
+| thin_stress_100 (own) | channel_100.thin_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0549 V at ff_hot | out of reach, three attempts recorded |
+| elec_left_750 (own) | channel_750.elec_left_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00023 nC at ss_cold | met |
+| elec_left_100 (own) | channel_100.elec_left_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00023 nC at ss_cold | met |
+| elec_left_dip (own) | vstim_dip.elec_left_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00148 nC at ss_cold | met |
 | powerup_charge_750 (own) | channel_750.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00072 nC at ss_cold | met |
-| powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00068 nC at tt | met |
-| vstim_late_mismatch (own) | vstim_late.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.05209 % at ss_cold | met |
+| powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00069 nC at ss_cold | met |
+| vstim_late_mismatch (own) | vstim_late.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.08488 % at ss_cold | met |
 | vstim_late_wait (own) | vstim_late.cal_after_vstim_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 30 us | 42.553 us at tt | met |
-| vstim_loss_imbalance (own) | vstim_loss.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -13.22361 nC at ss_cold | met |
-| vstim_loss_end_imbalance (own) | vstim_loss_end.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.7664 nC at ss_cold | met |
-| vstim_loss_end_no_lead_imbalance (own) | vstim_loss_end_no_lead.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.87931 nC at ss_cold | met |
-| vstim_loss_thin_stress (own) | vstim_loss.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
-| vstim_loss_end_thin_stress (own) | vstim_loss_end.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
-| vstim_loss_end_no_lead_thin_stress (own) | vstim_loss_end_no_lead.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
-| thin_own_stress_750 (own) | channel_750.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.0201 V at ff_hot | pending |
-| offset_plus_mismatch (own) | offset_plus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.10708 % at ff_hot | met |
-| offset_minus_mismatch (own) | offset_minus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.04362 % at ff_hot | met |
-| model_codes (own) | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.15381 % at tt | met |
-| offset_plus_agreement (own) | offset_plus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01529 pp at tt | met |
-| offset_minus_agreement (own) | offset_minus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.01905 pp at tt | met |
-| vstim_dip_mismatch (own) | vstim_dip.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.17588 % at ff_hot | met |
-| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.76 ns at ff_hot | met |
-| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.75 ns at ff_hot | met |
+| vstim_loss_imbalance (own) | vstim_loss.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -13.22509 nC at ss_cold | met |
+| vstim_loss_end_imbalance (own) | vstim_loss_end.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.645 nC at ss_cold | met |
+| vstim_loss_end_no_lead_imbalance (own) | vstim_loss_end_no_lead.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.75741 nC at ss_cold | met |
+| vstim_loss_thin_stress (own) | vstim_loss.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
+| vstim_loss_end_thin_stress (own) | vstim_loss_end.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
+| vstim_loss_end_no_lead_thin_stress (own) | vstim_loss_end_no_lead.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
+| thin_own_stress_750 (own) | channel_750.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
+| thin_own_stress_750_ss_high (own) | channel_750.thin_own_max_v | ss_cold, vdd 1.98, vstim 5.5 | memcell extracted, rest schematic | <= 1.98 V | 2.0014 V at ss_cold vdd=1.98 vstim=5.5 | out of reach, four attempts recorded |
+| offset_plus_mismatch (own) | offset_plus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.07444 % at tt | met |
+| offset_minus_mismatch (own) | offset_minus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.00629 % at ss_cold | met |
+| model_codes (own) | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.14449 % at ff_hot | met |
+| offset_plus_agreement (own) | offset_plus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.02736 pp at ff_hot | met |
+| offset_minus_agreement (own) | offset_minus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.02659 pp at ff_hot | met |
+| vstim_dip_mismatch (own) | vstim_dip.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.08362 % at ss_cold | met |
+| width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.77 ns at ff_hot | met |
+| width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.76 ns at ff_hot | met |
 | sink_compliance (own) | output_curve.sink_compliance_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.9 V | 0.349333 V at ff_hot | met |
 | source_compliance (own) | output_curve.source_compliance_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 3.6 V | 3.73733 V at ss_cold | met |
-| regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 0.2 V | 0.40836 V at ss_cold | met |
-| coarse_stability (own) | loops.coarse_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 53.26 deg at ss_cold | met |
-| coarse_stability_lead_open (own) | loops.coarse_nolead_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 20 deg | 30.06 deg at ss_cold | met |
-| trim_dnl (own) | trim.trim_dnl_step | tt, ss_cold, ff_hot | schematic | <= 0.5 step | 0.00127667 step at ff_hot | met |
-| trim_dnl_mismatch (own) | trim.trim_dnl_step | tt, 10 mismatch samples | schematic | <= 0.5 step | 0.184136 step at tt sample 10 | met |
+| regulation_margin (own) | loops.reg_margin_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 0.2 V | 0.404651 V at ss_cold | met |
+| coarse_stability (own) | loops.coarse_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 58.61 deg at ss_cold | met |
+| coarse_stability_lead_open (own) | loops.coarse_nolead_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 20 deg | 32.61 deg at ss_cold | met |
+| trim_dnl (own) | trim.trim_dnl_step | tt, ss_cold, ff_hot | schematic | <= 0.5 step | 0.00126799 step at ff_hot | met |
+| trim_dnl_mismatch (own) | trim.trim_dnl_step | tt, 10 mismatch samples | schematic | <= 0.5 step | 0.162425 step at tt sample 10 | met |
 | trim_monotonic (own) | trim.trim_monotonic | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
 | trim_monotonic_mismatch (own) | trim.trim_monotonic | tt, 10 mismatch samples | schematic | >= 1 | 1 at tt sample 1 | met |
-| trim_top_c15 (own) | trim.trim_top_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.00749578 step at ff_hot | met |
-| trim_top_c2 (own) | trim.trim_top_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0100313 step at ss_cold | met |
-| trim_top_c1 (own) | trim.trim_top_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0126103 step at ss_cold | met |
-| trim_zero_c15 (own) | trim.trim_zero_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0138576 step at ff_hot | met |
-| trim_zero_c2 (own) | trim.trim_zero_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0110873 step at ff_hot | met |
-| trim_zero_c1 (own) | trim.trim_zero_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0113876 step at ff_hot | met |
-| trim_bottom_c15 (own) | trim.trim_bottom_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.00256491 step at ss_cold | met |
-| trim_bottom_c2 (own) | trim.trim_bottom_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.024893 step at ff_hot | met |
-| trim_bottom_c1 (own) | trim.trim_bottom_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0208388 step at tt | met |
-| trim_half (own) | trim.trim_half_step | tt, ss_cold, ff_hot | schematic | 0.4 to 0.6 step | 0.538951 step at ss_cold | met |
-| droop_code1 (own) | memory.droop_pct | tt, ss_cold, ff_hot, temp 70, code 1 | memcell extracted, rest schematic | -0.2 to 0.2 % | -0.121291 % at ff_hot code=1 temp=70 | met |
-| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.025 % | 0.00868804 % at ss_cold | met |
+| trim_top_c15 (own) | trim.trim_top_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.00717558 step at ff_hot | met |
+| trim_top_c2 (own) | trim.trim_top_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0100274 step at ss_cold | met |
+| trim_top_c1 (own) | trim.trim_top_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0125226 step at ss_cold | met |
+| trim_zero_c15 (own) | trim.trim_zero_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0138219 step at ff_hot | met |
+| trim_zero_c2 (own) | trim.trim_zero_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0110884 step at ff_hot | met |
+| trim_zero_c1 (own) | trim.trim_zero_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0113869 step at ff_hot | met |
+| trim_bottom_c15 (own) | trim.trim_bottom_c15_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.00346249 step at ss_cold | met |
+| trim_bottom_c2 (own) | trim.trim_bottom_c2_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0254453 step at ff_hot | met |
+| trim_bottom_c1 (own) | trim.trim_bottom_c1_step | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 step | 0.0213033 step at tt | met |
+| trim_half (own) | trim.trim_half_step | tt, ss_cold, ff_hot | schematic | 0.4 to 0.6 step | 0.538955 step at ss_cold | met |
+| droop_code1 (own) | memory.droop_pct | tt, ss_cold, ff_hot, temp 70, code 1 | memcell extracted, rest schematic | -0.2 to 0.2 % | 0.0218994 % at ff_hot code=1 temp=70 | met |
+| fine_repeat (own) | memory.error_spread_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.025 % | 0.00844345 % at ff_hot | met |
+| fine_settle (own) | memory.fine_settle_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 5 us | 2.15064 us at ff_hot | met |
+| fine_settle_mismatch (own) | memory.fine_settle_us | tt, 10 mismatch samples | memcell extracted, rest schematic | <= 5 us | 2.3922 us at tt sample 8 | met |
 | vstim_ok_trip (own) | vstim_ok.trip_up_v | tt, ss_cold, ff_hot | schematic | 3.9 to 4.45 V | 4.337448 V at ss_cold | met |
 | vstim_ok_no_vref (own) | vstim_ok.ok_no_vref_v | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 5.250221e-05 V at ff_hot | met |
 | vstim_ok_vref_trip_low (own) | vstim_ok.vref_trip_min_v | tt, ss_cold, ff_hot | schematic | >= 0.5 V | 0.6653548 V at ff_hot | met |
 | vstim_ok_vref_trip_high (own) | vstim_ok.vref_trip_max_v | tt, ss_cold, ff_hot | schematic | <= 0.9 V | 0.8207282 V at ss_cold | met |
 | sequencer (own) | sequencer.failures | tt | RTL | <= 0 | 0 at tt | met |
-| bias_standby (own) | bias_op.standby_ua | tt, ss_cold, ff_hot | schematic | <= 20 uA | 17.9662 uA at ff_hot | met |
-| dac_dnl (own) | dac_codes.dnl_max_lsb | tt, ss_cold, ff_hot | schematic | <= 0.5 LSB | 0.0976966 LSB at ss_cold | met |
+| bias_standby (own) | bias_op.standby_ua | tt, ss_cold, ff_hot | schematic | <= 20 uA | 17.9753 uA at ff_hot | met |
+| dac_dnl (own) | dac_codes.dnl_max_lsb | tt, ss_cold, ff_hot | schematic | <= 0.5 LSB | 0.111954 LSB at ss_cold | met |
 | dac_monotonic (own) | dac_codes.monotonic | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
-| source_rout (own) | source_out.rout_c15_27_mohm | tt, ss_cold, ff_hot | schematic | >= 2 MOhm | 7.26785 MOhm at ss_cold | met |
-| source_settle (own) | source_on.settle_c1_us | tt, ss_cold, ff_hot | schematic | <= 5 us | 4.615 us at ss_cold | met |
-| source_ratio_c1 (own) | source_out.src_ratio_c1_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.183015 % at tt | met |
-| source_ratio_c2 (own) | source_out.src_ratio_c2_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.174909 % at ff_hot | met |
-| source_ratio_c15 (own) | source_out.src_ratio_c15_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.0442095 % at ff_hot | met |
+| source_rout (own) | source_out.rout_c15_27_mohm | tt, ss_cold, ff_hot | schematic | >= 2 MOhm | 6.73687 MOhm at ss_cold | met |
+| source_settle (own) | source_on.settle_c1_us | tt, ss_cold, ff_hot | schematic | <= 5 us | 4.83 us at ss_cold | met |
+| source_ratio_c1 (own) | source_out.src_ratio_c1_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.182823 % at tt | met |
+| source_ratio_c2 (own) | source_out.src_ratio_c2_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.173655 % at tt | met |
+| source_ratio_c15 (own) | source_out.src_ratio_c15_pct | tt, ss_cold, ff_hot | schematic | -0.25 to 0.25 % | 0.0444278 % at ff_hot | met |
 | comparator_decides (own) | comparator_res.cmp_ok | tt, ss_cold, ff_hot | schematic | >= 1 | 1 at tt | met |
-| comparator_resolves (own) | comparator_trial.cmp_res_na | tt, ss_cold, ff_hot | schematic | <= 31.25 nA | 7.8125 nA at tt | met |
-| comparator_resolves_mismatch (own) | comparator_trial.cmp_res_na | tt, 10 mismatch samples | schematic | <= 31.25 nA | 31.25 nA at tt sample 7 | met |
+| comparator_resolves (own) | comparator_trial.cmp_res_na | tt, ss_cold, ff_hot | schematic | <= 31.25 nA | 5 nA at tt | met |
+| comparator_resolves_mismatch (own) | comparator_trial.cmp_res_na | tt, 10 mismatch samples | schematic | <= 31.25 nA | 14 nA at tt sample 4 | met |
 | make_before_break_cathodic (own) | outsw_timing.mbb_sk_ns | tt, ss_cold, ff_hot | schematic | >= 1 ns | 4.927 ns at ff_hot | met |
 | make_before_break_anodic (own) | outsw_timing.mbb_sa_ns | tt, ss_cold, ff_hot | schematic | >= 1 ns | 4.1596 ns at ff_hot | met |
 | lshift_power_up (own) | lshift_timing.out1_pu | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 0.04356561 V at ss_cold | met |
 | rail25_high (own) | rail25_dc.v25_max | tt, ss_cold, ff_hot | schematic | <= 2.8 V | 2.605346 V at ss_cold | met |
 | rail25_low (own) | rail25_dc.v25_min | tt, ss_cold, ff_hot | schematic | >= 2.2 V | 2.377 V at ff_hot | met |
 | lshift_power_up_rail (own) | lshift_timing.out2_pu | tt, ss_cold, ff_hot | schematic | <= 0.2 V | 0.001170825 V at ss_cold | met |
-| lshift_thin_stress (own) | lshift_timing.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 1.985431 V at ff_hot | pending |
+| lshift_thin_stress (own) | lshift_timing.thin_max_v | tt, ss_cold, ff_hot | schematic | <= 1.98 V | 1.985431 V at ff_hot | out of reach, three attempts recorded |
+| logic_edge_stress (own) | logic_edges.thin_max_v | tt, ss_cold, ff_hot, vdd 1.98 | schematic | <= 1.98 V | 1.995151 V at tt vdd=1.98 | out of reach, four attempts recorded |
+| model_750 (own) | model_noise.mismatch_c15_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | 0.09274 % at ff_hot | met |
+| model_closure (own) | model.closure_pp | tt, ss_cold, ff_hot | model | -0.1 to 0.1 pp | -0.0576 pp at ff_hot | met |
+| model_coarse_closure (own) | model.coarse_closure_c15_pp | tt, ss_cold, ff_hot | model | -0.1 to 0.1 pp | 0.01886 pp at ss_cold | met |
+| model_blocked (own) | model.blocked_codes | tt, ss_cold, ff_hot | model | <= 0 | 0 at tt | met |
+| noise_750 (own) | model_noise.noise_3sigma_c15_pct | tt, ss_cold, ff_hot | model | <= 0.03 % | 0.02793 % at ss_cold | met |
+| noise_100 (own) | model_noise.noise_3sigma_c2_pct | tt, ss_cold, ff_hot | model | <= 0.03 % | 0.06396 % at ss_cold | out of reach, three attempts recorded |
 
-The drawn memory core passes its own sign-off (`signoff run signoff/memcell.toml`, SIGNOFF
-PASS in the same CI run): no DRC error in the kit's KLayout deck or in Magic's rules, an
-LVS match, 5787 um2 (89.1 by 65.1 um) and 452 fF of extracted wiring capacitance, and a
-held-current step of -0.30% to -0.51% over the corners (row hold_step, limit 1%).
+The drawn memory core passes its own sign-off (`signoff run signoff/memcell.toml
+--release`, SIGNOFF PASS): no DRC error in the kit's KLayout deck or in Magic's rules, an
+LVS match, 5787 um2 (89.1 by 64.9 um) and 453 fF of extracted wiring capacitance, and a
+held-current step of -0.30% to -0.51% over the corners (row hold_step, limit 1%). That
+bench opens a single thin switch on the core's gate with D held by a source, so its step
+is not the channel's: the channel's coarse switch, its dummy and the fine loop are
+schematic leaves outside the core, and the memory bench puts their step on GC under
+10 uV.
 
 ![Layout of the memory core](doc/memcell_layout.png)
 
