@@ -106,9 +106,9 @@ XMF5 to XMF7 nf=8, and C_f1 and C_f2 are w=l=7.91 with m=4, which is 524.6 fF ag
 Results
 -------
 
-The figures come from the report of `signoff run signoff/memcell.toml`, which ends in
-SIGNOFF PASS. The cell is 89.1 by 65.1 um, so memcell.area_um2 is 5787.2 um², and Magic
-extracts 452.4 fF of wiring capacitance (memcell.wiring_fF). The largest parts are GC to VSS (136 fF, which adds to the
+The figures come from the report of `signoff run signoff/memcell.toml --release`, which ends in
+SIGNOFF PASS. The cell is 89.1 by 64.9 um, so memcell.area_um2 is 5787.2 um², and Magic
+extracts 452.9 fF of wiring capacitance (memcell.wiring_fF). The largest parts are GC to VSS (136 fF, which adds to the
 hold capacitance), GF1 and GF2 to VSS (50.4 and 52.3 fF), D to VSS (47 fF) and D to GC
 (31 fF, between M_c's drain strips and its gates). DRC finds no error in the KLayout deck
 or in Magic's full rules, and LVS matches 12 devices and 7 ports.

@@ -137,8 +137,9 @@ Where the parameters come from
 Figures
 -------
 
-Model bench against the channel bench (channel_750 and channel_100), both in the last CI
-run, memory core extracted, the other blocks schematic, nominal matching:
+Model bench and model_noise bench against the channel bench (channel_750 and
+channel_100), all in the CI run of the release, memory core extracted, the other blocks
+schematic, nominal matching:
 
 .. list-table::
    :header-rows: 1
@@ -150,33 +151,39 @@ run, memory core extracted, the other blocks schematic, nominal matching:
      - Model, code 2
      - Worst code (model)
      - Untrimmed, code 15
-     - Noise, 3 sigma
+     - Noise, 3 sigma, codes 15 and 2
    * - tt
-     - +0.019%
-     - +0.035%
-     - -0.154%
-     - -0.154% (code 2)
-     - +0.060%
-     - 0.12%
+     - +0.080%
+     - +0.069%
+     - -0.105%
+     - -0.139% (code 4)
+     - +0.098%
+     - 0.026%, 0.060%
    * - ss_cold
-     - +0.040%
-     - +0.052%
-     - -0.112%
-     - -0.150% (code 4)
-     - +0.081%
-     - 0.12%
+     - +0.072%
+     - +0.085%
+     - -0.060%
+     - -0.135% (code 6)
+     - +0.090%
+     - 0.028%, 0.064%
    * - ff_hot
-     - +0.008%
-     - +0.013%
-     - +0.048%
-     - +0.048% (code 2)
-     - +0.061%
-     - 0.12%
+     - +0.093%
+     - +0.065%
+     - -0.125%
+     - -0.144% (code 12)
+     - +0.109%
+     - 0.024%, 0.058%
 
-At tt, code 2, the channel gave -0.105%. Each corner takes about 2.2 CPU minutes for
-codes 1 to 15. At code 15 the trim found is 0 at every corner, so the figure is the
-untrimmed error less the droop and load terms: for tt, 0.060% - 0.019% - 0.022%.
+The channel gave -0.057%, -0.012% and -0.077% at code 2 (tt, ss_cold, ff_hot). At code
+15 the trim found is 0 at every corner, so the figure is the untrimmed error less the
+droop and load terms. The closure of the model's terms against the measured untrimmed
+error is -0.048, -0.016 and -0.058 pp at code 15 (row model_closure). Since the coarse
+switch got its dummy, both injection terms are a few thousandths of a percent at code 15,
+so the closure now tests mainly the X step term; a wrong sign on either injection term
+moves it by less than 0.01 pp (design review, row 41).
 
-The noise estimate is four times the 0.03% of the budget. Most of it lies between
-10 kHz and 1 MHz, within the fine loop's bandwidth, so it is current noise at X that
-the fine hold stores; which device makes it is still to be found.
+At code 15 the noise meets the 0.03% of the plan. At code 2 it does not: a per-device
+split of the noise deck at tt puts 0.037% in the memory device M_c and 0.018% in the
+source's reference device, together 0.041%, before any other block. Most of the noise
+lies between 10 kHz and 1 MHz, within the fine loop's bandwidth, so it is current noise
+at X that the fine hold stores.

@@ -193,8 +193,10 @@ its limit and prints a verdict as its last line. Only `SIGNOFF PASS` is signed o
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its
 reason; CI prints that list. CI runs `signoff run --release`, under which an open row
 may only stand if it is measured, listed there and carries the records of three attempts
-(`out_of_reach`), which here are the files in `doc/attempts/`. The locked limits are an
-exact copy in `signoff/channel.limits.toml`, which `signoff/channel.toml` includes.
+(`out_of_reach`), which here are the files in `doc/attempts/`. The channel's release run
+therefore ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: it is not signed off while those
+rows stand. The drawn core's run ends in `SIGNOFF PASS`. The locked limits are an exact
+copy in `signoff/channel.limits.toml`, which `signoff/channel.toml` includes.
 
 ## Commands
 
