@@ -526,12 +526,12 @@ own conditions in these runs.
 What became of these rows: row 40 is repaired. A code change in calibration now parks
 the channel for one tick with ON low before the new search, and the sequencer bench
 checks at every half tick that the DAC code never moves while ON is high (the RTL
-before the repair fails that check at every tick of the restart loop). Row 39 is met by
-a rule in the datasheet (RST_N held low until 200 ticks after VSTIM is back), because
-the proposed repair puts 1 ms between every reset release and the first pulse, which
-would double the length of every channel bench; it stays open in the RTL. Rows 41 and 42
-are open: neither a core deck with the dummy held off nor rows at code 1 were built, and
-the figures above are the ones that stand.
+before the repair fails that check in 14 of the 16 cases of its restart loop). Row 39
+is answered by a rule in the datasheet (RST_N held low until 200 ticks after VSTIM is
+back) and stays open in the RTL, because the proposed repair puts 1 ms between every
+reset release and the first pulse, which would add 1 ms to every channel bench. Rows 41
+and 42 are open: neither a core deck with the dummy held off nor rows at code 1 were
+built, and the figures above are the ones that stand.
 
 The cases that held, with their figures:
 
