@@ -58,8 +58,8 @@ reach with their recorded attempts (`doc/attempts/`), which the release run acce
 are thin-oxide stress rows at VDD 1.98 V, the limit of a thin device, where any kick past
 a rail fails: the kit's buffers reach 2.055 V and our own devices 2.005 V. The tenth is
 the model's held-current noise at code 2, 0.064% against 0.03%. The table comes from the
-CI run of this design on a clean clone, which took 4749 s on 8 cores, 3663 s of it for
-the channel's rows.
+CI run of this design on a clean clone (`.ci/run`, passed), which took 4777 s on 8 cores,
+3582 s of it for the channel's rows and 1035 s for its planted faults.
 
 | Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
 |---|---|---|---|---|---|---|
