@@ -273,7 +273,9 @@ module tb_search;
       stop_pulses();
     end
 
-    // CODE change at every tick of a search: one tick parked, then a new search at the new code
+    // CODE change at every tick of a search: one tick parked, then a new search at the new
+    // code. A change seen from tick 14 on lands after the first search has ended, so the
+    // second one starts from idle without the parked tick.
     for (int t = 0; t <= 16; t++) begin
       launch(5.95 - t, first, base);
       ticks(3 + t);

@@ -43,9 +43,8 @@ module tb_stim_ctrl;
   logic [3:0] dcode_before = 4'd0;
   always @(clk) begin
     #(TICK / 4);
-    if (on_before && on && dcode !== dcode_before) begin
-      check(1'b0, $sformatf("DAC code moved from %0d to %0d with ON high", dcode_before, dcode));
-    end
+    check(!(on_before && on && dcode !== dcode_before),
+          $sformatf("DAC code moved from %0d to %0d with ON high", dcode_before, dcode));
     on_before = on;
     dcode_before = dcode;
   end
