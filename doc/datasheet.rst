@@ -68,7 +68,7 @@ Ports
    * - CAL_DONE
      - out
      - VDD logic
-     - high once the trim search of the present code has finished
+     - high once the trim search of the present code has finished, with or without a fault
    * - CAL_FAULT
      - out
      - VDD logic
@@ -175,8 +175,8 @@ two ticks each:
 #. The comparator is strobed at the end of that tick (ticks 7, 9, 11, 13 and 15). Half
    a tick later the logic keeps or clears the trial bit and sets the next one, while SR
    holds X at VRET again, so the trim never changes during an integration.
-#. CAL_DONE rises at tick 16. If the search ended on an end code, CAL_FAULT rises
-   instead, and no pulse runs until a new calibration clears it.
+#. CAL_DONE rises at tick 16. If the search ended on an end code, CAL_FAULT rises with
+   it, and no pulse runs until a new calibration clears it.
 
 The trim is offset binary: a fixed 16-step PMOS pedestal into the memory drain and
 TRIM + 16 NMOS steps out of it, one step being 1/400 of the programmed current. It
