@@ -42,6 +42,14 @@ VRET_LEAD = 0.3
 STEP_CODE15 = 750e-6 / 400
 # instances of the kit buffers between the logic and the analog blocks in cells/channel.sp
 KIT_BUFFERS = r"x(in|o)_\w+"
+# kit drive: the supplies ramp together through their source resistance and every logic
+# input comes from a kit buffer with 1 ns edges; the release at 21.3 us puts calibration
+# tick 0 eight ticks after the next clock rise, as CAL_START does for 15 us
+KIT_RAMP = 10e-6
+KIT_CLOCK = 12.5e-6
+KIT_RESET = 21.3e-6
+KIT_CAL_START = 62.5e-6
+KIT_INPUTS = ["clk", "rst", "en", "code0", "code1", "code2", "code3"]
 
 
 def supply_times(vstim_ramp, vstim_delay):
@@ -87,10 +95,12 @@ def dip_times(dip):
 
 
 def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=None, power_up_only=False,
-              loss_tick=None, vstim=None, lead=VRET_LEAD, offset_steps=0.0, dip=None):
+              loss_tick=None, vstim=None, lead=VRET_LEAD, offset_steps=0.0, dip=None, kit_drive=False):
     bits = [(code >> k) & 1 for k in range(4)]
     reset, vstim_start, vstim_end = supply_times(vstim_ramp, vstim_delay)
     cal_start = CAL_START if vstim_delay is None else vstim_end + CAL_START - reset
+    if kit_drive:
+        reset, cal_start = KIT_RESET, KIT_CAL_START
     stop = reset if power_up_only else cal_start + (CAL_LATE + CAL_TICKS + END_TICK) * TICK
     vstim_wave = f"pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {{vstim}})"
     vret_wave = f"pwl(0 0 {vstim_start:.6g} 0 {vstim_end:.6g} {VRET})"
@@ -121,10 +131,27 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
         # twice, and calibration skipped a tick.
         '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"] delay=50n',
         "",
-        "* supplies, with the return bias following VSTIM",
-        f"Vstim vstim 0 {vstim_wave}",
-        f"Vret vret 0 {vret_wave}",
-        vdd_source,
+    ]
+    if kit_drive:
+        lines += [
+            "* supplies ramping together, each through its source resistance",
+            f"Vvdd vdd_s 0 pwl(0 0 {KIT_RAMP:.6g} {{vdd}})",
+            "Rvdd vdd_s vdd 0.5",
+            f"Vstim vstim_s 0 pwl(0 0 {KIT_RAMP:.6g} {{vstim}})",
+            "Rstim vstim_s vstim 1",
+            "Cstim vstim 0 100n",
+            f"Vret vret_s 0 pwl(0 0 {KIT_RAMP:.6g} {VRET})",
+            "Rret vret_s vret 1",
+            "Cret vret 0 100n",
+        ]
+    else:
+        lines += [
+            "* supplies, with the return bias following VSTIM",
+            f"Vstim vstim 0 {vstim_wave}",
+            f"Vret vret 0 {vret_wave}",
+            vdd_source,
+        ]
+    lines += [
         "Vref_src vref_src 0 1.0",
         "Rref vref_src vref 1k",
         "",
@@ -134,25 +161,42 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
         "Celec elec_c vret 100n",
         ".ic v(elec)=0 v(elec_m)=0 v(elec_c)=0",
         "",
-        "* logic inputs through 100 Ohm with 2 ns edges",
-        f"Vclk clk_s 0 pulse(0 {{vdd}} 2.5u 2n 2n {TICK / 2 - 2e-9} {TICK})",
-        "Rclk clk_s clk 100",
-        f"Vrst rst_s 0 pwl(0 0 {reset:.6g} 0 {reset + 2e-9:.6g} {{vdd}})",
-        "Rrst rst_s rst 100",
-        "Ven en_s 0 {vdd}",
-        "Ren en_s en 100",
     ]
-    for k, bit in enumerate(bits):
-        lines += [f"Vcode{k} code{k}_s 0 {vdd * bit}", f"Rcode{k} code{k}_s code{k} 100"]
+    if kit_drive:
+        lines += [
+            "* logic inputs from kit buffers on a supply of their own, fed with 1 ns edges",
+            "Vdrv drv_s 0 {vdd}",
+            "Rdrv drv_s drv 0.5",
+            f"Vclk clk_in 0 pulse(0 {{vdd}} {KIT_CLOCK:.6g} 1n 1n {TICK / 2 - 1e-9:.6g} {TICK})",
+            f"Vrst rst_in 0 pwl(0 0 {reset:.6g} 0 {reset + 1e-9:.6g} {{vdd}})",
+            "Ven en_in 0 {vdd}",
+        ]
+        lines += [f"Vcode{k} code{k}_in 0 {vdd * bit}" for k, bit in enumerate(bits)]
+        lines += [f"Xdrv_{net} {net}_in 0 0 drv drv {net} sky130_fd_sc_hd__buf_2" for net in KIT_INPUTS]
+    else:
+        lines += [
+            "* logic inputs through 100 Ohm with 2 ns edges",
+            f"Vclk clk_s 0 pulse(0 {{vdd}} 2.5u 2n 2n {TICK / 2 - 2e-9} {TICK})",
+            "Rclk clk_s clk 100",
+            f"Vrst rst_s 0 pwl(0 0 {reset:.6g} 0 {reset + 2e-9:.6g} {{vdd}})",
+            "Rrst rst_s rst 100",
+            "Ven en_s 0 {vdd}",
+            "Ren en_s en 100",
+        ]
+        for k, bit in enumerate(bits):
+            lines += [f"Vcode{k} code{k}_s 0 {vdd * bit}", f"Rcode{k} code{k}_s code{k} 100"]
     waves = ["i(velec)", "i(vvdd)", "v(vdd)", "v(elec)", "v(xchan.xcore.x)", "v(xchan.strobe)",
              "v(cal_done)", "v(cal_fault)", "v(xchan.coarse)", "v(vstim)", "v(xchan.sk)", "v(xchan.sa)"]
     waves += [f"v(xchan.t{k})" for k in range(5)]
     lines += [
         "",
         "Xchan vdd 0 vstim vref vret elec clk rst en code0 code1 code2 code3 cal_done cal_fault channel",
-        "Ccal_done cal_done 0 100f",
-        "Ccal_fault cal_fault 0 100f",
     ]
+    if kit_drive:
+        lines += ["Xload_done cal_done 0 0 drv drv done_load sky130_fd_sc_hd__buf_2",
+                  "Xload_fault cal_fault 0 0 drv drv fault_load sky130_fd_sc_hd__buf_2"]
+    else:
+        lines += ["Ccal_done cal_done 0 100f", "Ccal_fault cal_fault 0 100f"]
     if offset_steps:
         # a test error of the sink: current drawn from the memory drain while the trim is on,
         # so the memory never samples it and the search must trim it out
@@ -166,7 +210,7 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
     for start in range(0, len(nodes), 20):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 20]))
     lines += [
-        f".tran 20n {stop:.6g} 0 200n",
+        f".tran 20n {stop:.6g}" if kit_drive else f".tran 20n {stop:.6g} 0 200n",
         ".control",
         "set num_threads=1",
         "run",
@@ -276,8 +320,14 @@ def main():
                         help="test error of the sink in trim steps of 750 uA / 400, drawn from D while the trim is on")
     parser.add_argument("--vstim-dip", type=float, nargs=3, metavar=("TICK", "DEPTH", "WIDTH"),
                         help="VSTIM dips to DEPTH V for WIDTH s from this tick of the interval")
+    parser.add_argument("--kit-drive", action="store_true",
+                        help="supplies through their source resistance, logic inputs from kit buffers with 1 ns "
+                             "edges, no largest time step")
     parser.add_argument("--model", action="store_true", help="run the model at the same corner and print agreement_pp")
     args = parser.parse_args()
+    if args.kit_drive and (args.vstim_delay is not None or args.vstim_loss_tick is not None or args.vstim_dip
+                           or args.vstim_ramp != VSTIM_RAMP):
+        parser.error("--kit-drive has supply ramps of its own")
     root = Path.cwd()
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -294,7 +344,7 @@ def main():
     deck = work / "channel.sp"
     deck.write_text(deck_text(root, args.code, vdd, nodes, pairs, args.vstim_ramp, args.vstim_delay,
                               args.power_up_only, args.vstim_loss_tick, float(os.environ["SIGNOFF_VSTIM"]),
-                              args.vret_lead, args.offset_steps, args.vstim_dip))
+                              args.vret_lead, args.offset_steps, args.vstim_dip, args.kit_drive))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "channel.log").write_text(run.stdout + run.stderr)
     # The Icarus shim cannot step back when ngspice rejects a time step just after a
@@ -319,6 +369,9 @@ def main():
 
     # electrode from the first supply edge to the reset release
     reset, _, vstim_end = supply_times(args.vstim_ramp, args.vstim_delay)
+    planned_start = CAL_START
+    if args.kit_drive:
+        reset, planned_start = KIT_RESET, KIT_CAL_START
     if t[-1] < reset - 1e-9:
         sys.exit(f"the transient ended at {t[-1] * 1e6:.1f} us, before the reset release")
     before = t <= reset
@@ -336,8 +389,8 @@ def main():
         sys.exit("COARSE never rose: calibration did not start")
     cal_start = coarse_edges[0]
     if args.vstim_delay is None:
-        if abs(cal_start - CAL_START) > (CAL_LATE + 0.1) * TICK:
-            sys.exit(f"calibration started at {cal_start * 1e6:.2f} us, planned {CAL_START * 1e6:.2f} us")
+        if abs(cal_start - planned_start) > (CAL_LATE + 0.1) * TICK:
+            sys.exit(f"calibration started at {cal_start * 1e6:.2f} us, planned {planned_start * 1e6:.2f} us")
     else:
         print(f"cal_after_vstim_us = {(cal_start - vstim_end) * 1e6:.3f}")
     interval = cal_start + CAL_TICKS * TICK
