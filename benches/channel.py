@@ -126,9 +126,8 @@ def deck_text(root, code, vdd, nodes, pairs, vstim_ramp=VSTIM_RAMP, vstim_delay=
         f".include {root}/cells/channel_core.sp",
         f".include {root}/cells/channel.sp",
         # ngspice lowercases the path in sim_args, so the logic is linked into the run folder.
-        # The logic's outputs change 50 ns after its clock: with the default 1 ns, a time
-        # step rejected in the switching that follows could hand Icarus the same clock edge
-        # twice, and calibration skipped a tick.
+        # The logic's outputs change 50 ns after the clock edge that sets them, which keeps
+        # the switching that they start clear of the edge.
         '.model stim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["stim_ctrl.vvp"] delay=50n',
         "",
     ]

@@ -3,7 +3,9 @@
 .subckt channel VDD VSS VSTIM VREF VRET ELEC CLK RST_N EN CODE0 CODE1 CODE2 CODE3
 + CAL_DONE CAL_FAULT
 
-.model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
+* One threshold, so that no sample reaches the logic as an unknown. Verilog takes 0 to x
+* and x to 1 as two edges, so an unknown on the clock would step the sequencer twice.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * input buffers

@@ -51,3 +51,8 @@ redo steps. With the d_cosim output delay set to 50 ns, the switching starts wel
 the clock edge has been taken, and the run keeps its plan. The channel bench also finds
 calibration tick 0 from the first COARSE edge instead of assuming it, because vstim_ok
 settles with VDD and can move the start by one tick either way.
+
+The 50 ns delay did not remove the cause. A clock sample between the input bridge's two
+thresholds reached the logic as an unknown and stepped it twice, and the bridge now has
+one threshold (failure note "Channel view: a clock sample between the bridge thresholds
+counted as two edges").
