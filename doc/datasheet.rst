@@ -11,9 +11,10 @@ on a comparator, removes what the memory leaves, and shorting the electrode to i
 clears the remainder before the next interval. The channel is built on SKY130 for an
 implantable deep-brain or spinal-cord stimulation chip.
 
-Every figure in this datasheet comes from the sign-off run of CI unless the text says
-otherwise, at the three corners of the specification (tt at 27 C, ss_cold at 0 C with
-low supplies and high passives, ff_hot at 70 C with high supplies and low passives). The
+Every figure in this datasheet comes from the release sign-off run of the channel
+(`signoff run signoff/channel.toml --release`) unless the text says otherwise, at the
+three corners of the specification (tt at 27 C, ss_cold at 0 C with low supplies and
+high passives, ff_hot at 70 C with high supplies and low passives). The
 memory core is simulated from its drawn and extracted layout, every other block from its
 transistor schematic with estimated wire loads, and the sequencer from its RTL in Icarus
 through ngspice's d_cosim.
@@ -194,7 +195,7 @@ than the source. Each decision shows as a step of TRIM half a tick after its str
 Electrical characteristics
 --------------------------
 
-The table gives each figure at the three corners of the sign-off run of CI. The model
+The table gives each figure at the three corners of that sign-off run. The model
 rows come from the Python model at the same corner (see the model's own note), everything
 else from transistors. The table and the plots below are written from that run by
 `doc/datasheet_table.py` and `doc/datasheet_plots.py` (`make datasheet`), and the droop

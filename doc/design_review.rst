@@ -592,3 +592,22 @@ Not checked here: the channel_750 and channel_100 benches at any corner, so neit
 standby_uw nor the width rows, vstim_dip and vstim_loss_end at ss_cold and ff_hot, the
 powerup and vstim_late benches, the model bench at ss_cold and ff_hot, the model_noise
 bench, any mismatch sample, and the sequencer at gate level with delays.
+
+The channel's view
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 43
+     - Logic inputs from kit buffers, ss_cold: a clock sample between the input bridge's
+       thresholds reached the sequencer as x and stepped it twice.
+     - view only, strobes a tick early
+     - One bridge threshold at 0.5 VDD.
+     - channel_100_kit_drive, tests/test_bridges.py

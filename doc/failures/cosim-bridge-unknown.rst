@@ -39,6 +39,11 @@ the logic as a one or a zero. The adc_bridge tests "at or below in_low" first, s
 sample exactly at the threshold is a zero. The bridge test in tests/ ramps the bridge
 input across half VDD with a sample every nanosecond. With the old thresholds it reads
 0, unknown, 1, unknown, 0, and with the new one 0 at the start, 1 at 0.501 us and 0 at
-2.501 us. On the mended view the kit-drive case at ss_cold gives five strobes,
-CAL_DONE 121.25 us after the release and -0.01333%, and the deck without the kit's
-settings at ff_hot gives five strobes and -0.06724%.
+2.501 us. On the mended view the kit-drive case at ss_cold gives five strobes, CAL_DONE
+121.25 us after the release and -0.01333%, and the deck without the kit's settings at
+ff_hot gives five strobes and -0.06724%.
+
+In the release run of the channel on the mended view every row held where it held
+before, and mismatch_100_kit_drive read -0.05657% at tt, -0.01333% at ss_cold and
+-0.07709% at ff_hot. The mismatch figures of the datasheet's table moved by 0.0003
+percentage points at most, and the anodic current at code 15 by 0.04 uA.

@@ -45,7 +45,7 @@ at 750 uA. The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The table is written by `doc/results_table.py` from the report of
-`signoff run signoff/channel.toml --release` in CI. Every block is hand-written
+`signoff run signoff/channel.toml --release`. Every block is hand-written
 transistors; the memory core `memcell` is simulated from its layout's extraction wherever
 a bench holds it, and the other blocks from their schematics with estimated wire loads.
 Each row gives the worst figure over its corners or samples. Rows marked "own" are the
@@ -57,9 +57,9 @@ Every locked row is met. Ten own rows are not, and stand in `signoff/pending` as
 reach with their recorded attempts (`doc/attempts/`), which the release run accepts. Nine
 are thin-oxide stress rows at VDD 1.98 V, the limit of a thin device, where any kick past
 a rail fails: the kit's buffers reach 2.055 V and our own devices 2.005 V. The tenth is
-the model's held-current noise at code 2, 0.064% against 0.03%. The table comes from the
-CI run of this design on a clean clone (`.ci/run`, passed), which took 4777 s on 8 cores,
-3582 s of it for the channel's rows and 1035 s for its planted faults.
+the model's held-current noise at code 2, 0.064% against 0.03%. The table comes from
+`signoff run signoff/channel.toml --release` of this design on 8 cores, in which the
+channel's rows took 3245 s and its planted faults 642 s.
 
 | Row | Figure | Corners | View | Limit | Worst figure (where) | Status |
 |---|---|---|---|---|---|---|
@@ -71,8 +71,8 @@ CI run of this design on a clean clone (`.ci/run`, passed), which took 4777 s on
 | trim_range_mismatch | memory.error_pct | tt, 10 mismatch samples | memcell extracted, rest schematic | -3.75 to 4 % | 0.0670593 % at tt sample 4 | met |
 | source_load | outz.source_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0443418 % at ff_hot vstim=4.5 | met |
 | sink_load | outz.sink_load_pct | tt, ss_cold, ff_hot, vstim 4.5 | memcell extracted, rest schematic | -0.25 to 0.25 % | -0.0479954 % at ff_hot vstim=4.5 | met |
-| amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 745.296 uA at tt | met |
-| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 850.993 uA at ff_hot | met |
+| amplitude_typical | channel_750.i_anod_ua | tt | memcell extracted, rest schematic | 727.5 to 772.5 uA | 745.33 uA at tt | met |
+| amplitude | channel_750.i_anod_ua | tt, ss_cold, ff_hot | memcell extracted, rest schematic | 600 to 900 uA | 851.014 uA at ff_hot | met |
 | cal_time | channel_750.cal_time_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 150 us | 122.554 us at ss_cold | met |
 | standby_power | channel_750.standby_uw | tt | memcell extracted, rest schematic | <= 60 uW | 29.842 uW at tt | met |
 | bias_stability | loops.bias_pm_deg | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 45 deg | 81.43 deg at ff_hot | met |
@@ -95,23 +95,24 @@ CI run of this design on a clean clone (`.ci/run`, passed), which took 4777 s on
 | elec_left_750 (own) | channel_750.elec_left_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00023 nC at ss_cold | met |
 | elec_left_100 (own) | channel_100.elec_left_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00023 nC at ss_cold | met |
 | elec_left_dip (own) | vstim_dip.elec_left_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00148 nC at ss_cold | met |
+| mismatch_100_kit_drive (own) | channel_100_kit_drive.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -1 to 1 % | -0.07709 % at ff_hot | met |
 | powerup_charge_750 (own) | channel_750.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00072 nC at ss_cold | met |
 | powerup_charge_slow (own) | powerup.elec_pu_charge_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.1 to 0.1 nC | -0.00069 nC at ss_cold | met |
 | vstim_late_mismatch (own) | vstim_late.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.08488 % at ss_cold | met |
 | vstim_late_wait (own) | vstim_late.cal_after_vstim_us | tt, ss_cold, ff_hot | memcell extracted, rest schematic | >= 30 us | 42.553 us at tt | met |
-| vstim_loss_imbalance (own) | vstim_loss.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -13.22509 nC at ss_cold | met |
-| vstim_loss_end_imbalance (own) | vstim_loss_end.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.645 nC at ss_cold | met |
-| vstim_loss_end_no_lead_imbalance (own) | vstim_loss_end_no_lead.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.75741 nC at ss_cold | met |
+| vstim_loss_imbalance (own) | vstim_loss.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -13.22453 nC at ss_cold | met |
+| vstim_loss_end_imbalance (own) | vstim_loss_end.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.64593 nC at ss_cold | met |
+| vstim_loss_end_no_lead_imbalance (own) | vstim_loss_end_no_lead.elec_away_added_nc | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 nC | -24.75832 nC at ss_cold | met |
 | vstim_loss_thin_stress (own) | vstim_loss.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
 | vstim_loss_end_thin_stress (own) | vstim_loss_end.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
 | vstim_loss_end_no_lead_thin_stress (own) | vstim_loss_end_no_lead.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
 | thin_own_stress_750 (own) | channel_750.thin_own_max_v | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 1.98 V | 2.005 V at ff_hot | out of reach, four attempts recorded |
 | thin_own_stress_750_ss_high (own) | channel_750.thin_own_max_v | ss_cold, vdd 1.98, vstim 5.5 | memcell extracted, rest schematic | <= 1.98 V | 2.0014 V at ss_cold vdd=1.98 vstim=5.5 | out of reach, four attempts recorded |
-| offset_plus_mismatch (own) | offset_plus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.07444 % at tt | met |
-| offset_minus_mismatch (own) | offset_minus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.00629 % at ss_cold | met |
+| offset_plus_mismatch (own) | offset_plus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.0745 % at tt | met |
+| offset_minus_mismatch (own) | offset_minus.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | -0.0063 % at ss_cold | met |
 | model_codes (own) | model.worst_code_pct | tt, ss_cold, ff_hot | model | -0.25 to 0.25 % | -0.14449 % at ff_hot | met |
-| offset_plus_agreement (own) | offset_plus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.02736 pp at ff_hot | met |
-| offset_minus_agreement (own) | offset_minus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.02659 pp at ff_hot | met |
+| offset_plus_agreement (own) | offset_plus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.02737 pp at ff_hot | met |
+| offset_minus_agreement (own) | offset_minus.agreement_pp | tt, ss_cold, ff_hot | memcell extracted, rest schematic | <= 0.1 pp | 0.02656 pp at ff_hot | met |
 | vstim_dip_mismatch (own) | vstim_dip.mismatch_pct | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -0.5 to 0.5 % | 0.08362 % at ss_cold | met |
 | width_match_750 (own) | channel_750.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 6.77 ns at ff_hot | met |
 | width_match_100 (own) | channel_100.width_diff_ns | tt, ss_cold, ff_hot | memcell extracted, rest schematic | -10 to 10 ns | 5.76 ns at ff_hot | met |
@@ -220,7 +221,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and
 ## Using the channel
 
 The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, the timing of
-an interval and of calibration, the electrical characteristics of the CI run and the
+an interval and of calibration, the electrical characteristics of the release sign-off run and the
 typical curves. `make datasheet` rebuilds its plots and its table of characteristics
 from the last `make signoff` run.
 
@@ -236,8 +237,8 @@ chip, so it follows VSTIM by construction, and a well switch for the anodic devi
 also need a gate drive that works without VSTIM. The channel benches ramp VRET with
 VSTIM and print the net electrode charge and peak current from the first supply edge to
 the reset release (rows powerup_charge_750 and powerup_charge_slow, the second with a
-1 ms VSTIM ramp): -0.0002 to -0.0003 nC at every corner. What remains is a spike of 13
-to 135 uA for a few nanoseconds while VDD comes up, as the switch gates settle, which
+1 ms VSTIM ramp): -0.0006 to -0.0007 nC at every corner. What remains is a spike of 13
+to 125 uA for a few nanoseconds while VDD comes up, as the switch gates settle, which
 carries well under 1 pC.
 
 ## How it works
